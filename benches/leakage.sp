@@ -1,0 +1,60 @@
+sunline leakage: zero-current slope of the pd node at eight levels between vdd and vref
+
+.include spice/photodiode.spice
+.include spice/line.spice
+.include benches/supply.spice
+
+* PHOTODIODES
+* A 1 nA test current, then none. Its length sets where pixel k stops: 40 mV to 330 mV below
+* vdd in eight steps, so the zero-current slope is taken from just below vdd to just above vref.
+* The dark current is zero, and the junction capacitance stays.
+Xpd0 pd0 0 photodiode iph=1n idark=0 iph_next=0 tscene=49u
+Xpd1 pd1 0 photodiode iph=1n idark=0 iph_next=0 tscene=94.6u
+Xpd2 pd2 0 photodiode iph=1n idark=0 iph_next=0 tscene=140.1u
+Xpd3 pd3 0 photodiode iph=1n idark=0 iph_next=0 tscene=185.7u
+Xpd4 pd4 0 photodiode iph=1n idark=0 iph_next=0 tscene=231.3u
+Xpd5 pd5 0 photodiode iph=1n idark=0 iph_next=0 tscene=276.9u
+Xpd6 pd6 0 photodiode iph=1n idark=0 iph_next=0 tscene=322.4u
+Xpd7 pd7 0 photodiode iph=1n idark=0 iph_next=0 tscene=368u
+
+* RESET DRIVERS
+Vrelease release 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+Xrst0 rst0 release vdd 0 sg13g2_buf_2
+Xrst1 rst1 release vdd 0 sg13g2_buf_2
+Xrst2 rst2 release vdd 0 sg13g2_buf_2
+Xrst3 rst3 release vdd 0 sg13g2_buf_2
+Xrst4 rst4 release vdd 0 sg13g2_buf_2
+Xrst5 rst5 release vdd 0 sg13g2_buf_2
+Xrst6 rst6 release vdd 0 sg13g2_buf_2
+Xrst7 rst7 release vdd 0 sg13g2_buf_2
+Vtstart tstart_drive 0 {vdd}
+Xtstart tstart tstart_drive vdd 0 sg13g2_buf_2
+
+* LINE
+Xline vdd 0 vref pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
++ rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7
++ req0 req1 req2 req3 req4 req5 req6 req7
++ tstart tmo ibias_meter line
+
+* READOUT INPUT LOADS
+Xin0 req0_in req0 vdd 0 sg13g2_buf_1
+Xin1 req1_in req1 vdd 0 sg13g2_buf_1
+Xin2 req2_in req2 vdd 0 sg13g2_buf_1
+Xin3 req3_in req3 vdd 0 sg13g2_buf_1
+Xin4 req4_in req4 vdd 0 sg13g2_buf_1
+Xin5 req5_in req5 vdd 0 sg13g2_buf_1
+Xin6 req6_in req6 vdd 0 sg13g2_buf_1
+Xin7 req7_in req7 vdd 0 sg13g2_buf_1
+Xin_tmo tmo_in tmo vdd 0 sg13g2_buf_1
+
+.save v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7) v(req0) v(req7)
+.tran 1u 1.4m
+
+.control
+run
+wrdata pd.txt v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
+meas tran fired0 max v(req0) from=10u to=1.4m
+meas tran fired7 max v(req7) from=10u to=1.4m
+.endc
+
+.end

@@ -1,0 +1,71 @@
+Reference start-up on a 1 ms supply ramp
+
+* SUPPLY
+* The ramp starts at 1 us and ends at 1001 us.
+Vsupply supply 0 pwl(0 0 1u 0 1001u {vdd})
+Rsupply supply vdd 100
+
+* REFERENCE
+Xdut vdd 0 nbias pbias ibias reference
+Vsense vdd ibias 0
+
+* GATE-LINE LOADS
+* Eight pixels take three nbias units and two pbias units each, the timer four more nbias units.
+.subckt gate_line_load vdd vss nbias pbias
+XN1 vdd nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XN2 vdd nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XN3 vdd nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XP1 vss pbias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
+XP2 vss pbias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
+.ends gate_line_load
+
+.subckt timer_load vdd vss nbias
+XN1 vdd nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XN2 vdd nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XN3 vdd nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XN4 vdd nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+.ends timer_load
+
+Xpixel0 vdd 0 nbias pbias gate_line_load
+Xpixel1 vdd 0 nbias pbias gate_line_load
+Xpixel2 vdd 0 nbias pbias gate_line_load
+Xpixel3 vdd 0 nbias pbias gate_line_load
+Xpixel4 vdd 0 nbias pbias gate_line_load
+Xpixel5 vdd 0 nbias pbias gate_line_load
+Xpixel6 vdd 0 nbias pbias gate_line_load
+Xpixel7 vdd 0 nbias pbias gate_line_load
+Xtimer vdd 0 nbias timer_load
+Xwire_n nbias 0 cparasitic C=50f
+Xwire_p pbias 0 cparasitic C=50f
+
+.control
+set num_threads=1
+tran 100n 1201u 0 100n
+
+* FINAL VALUE AND END OF RAMP
+let ib = i(Vsense)
+meas tran ib_end find ib at=1201u
+let ramp_end = 1001u
+
+* LAST SAMPLE OUTSIDE 1 %
+* The crossing lies within one maximum step after the last sample outside the band, so that step is added.
+let outside = abs(ib - ib_end) gt 0.01 * ib_end
+let last = vecmax(outside * time) + 100n
+let settle = (last - ramp_end) * 1e6
+if settle lt 0
+  let settle = 0
+end
+
+* A reference that never started, or one whose start-up still injects, must not pass.
+meas tran kick_end find v(xdut.kick) at=1201u
+let broken = (ib_end lt 40n) + (ib_end gt 250n) + (kick_end gt 0.1)
+if broken gt 0
+  let settle = (1201u - ramp_end) * 1e6
+end
+
+let ibias_na = ib_end * 1e9
+echo "settle_us = $&settle"
+echo "ibias_na = $&ibias_na"
+.endc
+
+.end

@@ -1,0 +1,60 @@
+sunline uniform: free-running line with every pixel at 1 nA
+
+.include spice/photodiode.spice
+.include spice/line.spice
+.include benches/supply.spice
+
+* PHOTODIODES
+Xpd0 pd0 0 photodiode iph=1n
+Xpd1 pd1 0 photodiode iph=1n
+Xpd2 pd2 0 photodiode iph=1n
+Xpd3 pd3 0 photodiode iph=1n
+Xpd4 pd4 0 photodiode iph=1n
+Xpd5 pd5 0 photodiode iph=1n
+Xpd6 pd6 0 photodiode iph=1n
+Xpd7 pd7 0 photodiode iph=1n
+
+* RESET DRIVERS
+* rst of every pixel is released at 5 us, and the timer is parked, as the readout does in
+* free-running mode.
+Vrelease release 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+Xrst0 rst0 release vdd 0 sg13g2_buf_2
+Xrst1 rst1 release vdd 0 sg13g2_buf_2
+Xrst2 rst2 release vdd 0 sg13g2_buf_2
+Xrst3 rst3 release vdd 0 sg13g2_buf_2
+Xrst4 rst4 release vdd 0 sg13g2_buf_2
+Xrst5 rst5 release vdd 0 sg13g2_buf_2
+Xrst6 rst6 release vdd 0 sg13g2_buf_2
+Xrst7 rst7 release vdd 0 sg13g2_buf_2
+Vtstart tstart_drive 0 {vdd}
+Xtstart tstart tstart_drive vdd 0 sg13g2_buf_2
+
+* LINE
+* Its supply is metered apart from the drivers and loads, which belong to the readout.
+Vline vdd vdd_line 0
+Xline vdd_line 0 vref pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
++ rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7
++ req0 req1 req2 req3 req4 req5 req6 req7
++ tstart tmo ibias_meter line
+
+* READOUT INPUT LOADS
+Xin0 req0_in req0 vdd 0 sg13g2_buf_1
+Xin1 req1_in req1 vdd 0 sg13g2_buf_1
+Xin2 req2_in req2 vdd 0 sg13g2_buf_1
+Xin3 req3_in req3 vdd 0 sg13g2_buf_1
+Xin4 req4_in req4 vdd 0 sg13g2_buf_1
+Xin5 req5_in req5 vdd 0 sg13g2_buf_1
+Xin6 req6_in req6 vdd 0 sg13g2_buf_1
+Xin7 req7_in req7 vdd 0 sg13g2_buf_1
+Xin_tmo tmo_in tmo vdd 0 sg13g2_buf_1
+
+.save v(req0) v(req1) v(req2) v(req3) v(req4) v(req5) v(req6) v(req7) i(vline) i(vibias)
+.tran 100n 1.9m 0 1u
+
+.control
+run
+let line_current = i(vline) + i(vibias)
+wrdata req.txt v(req0) v(req1) v(req2) v(req3) v(req4) v(req5) v(req6) v(req7) line_current
+.endc
+
+.end

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan of sunline was reviewed before any circuit was designed, by reviewers who had only
+the requirements and the plan, and a second reading of the plan later added two cases (S1, S2).
+Every case below changed the plan or the design. No limit of the specification was eased.
+The last column says what covers each case now, and what is still pending, with the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The timer restarted only at a global reset. With tmo_sel of 1 or more, tmo stays high
+       after the first period, the count stops at one and a dark frame never times out.
+     - high
+     - Each synchronised tmo edge below the count pulses tstart alone for 32 clk, so the
+       time-out with tmo_sel = n is 2^n (T + 1.6 us).
+     - tfns bench, dark scene at tmo_sel = 1 (rows function_typ and function). The logic bench
+       with a timer model that holds tmo high, tmo_sel 0 to 3, is pending.
+   * - R2
+     - At the operating point a lit pd sits near 0 V with the comparator tripped and an
+       edge-timed one-shot idle, so no spike ever comes. tmo is high at t = 0 because C_t was
+       never precharged, and the readout issued no first global reset.
+     - high
+     - The one-shot is set by the comparator's level. The readout holds rst and tstart while
+       rst_n is low and starts with a global reset. Benches hold rst through the operating point.
+     - pixel bench figure low_start_fires (own row pixel_low_start); tfns starts from rst_n low.
+   * - R3
+     - The 5T OTA's low level is only V_GS below vref (about 0.8 V at ff_hot), above a plain
+       inverter's threshold, so the pixel never fires; at tt it parks near the threshold and
+       draws microamps of crowbar current.
+     - high
+     - The second stage is an inverter starved by an nbias sink, its PMOS matched to the OTA
+       load, in the pixel and in the timer.
+     - function and linearity rows at ff_hot; power row.
+   * - R4
+     - Mode pins used live with "==" terminal counts: lowering n_sel past the count, or
+       dropping cnt_en with pixels held, leaves the line dead, and a request in flight at the
+       terminal count is granted first in the next frame.
+     - high
+     - Modes are sampled at the end of each global reset, a pin change starts a global reset,
+       terminal counts compare with >=, and edges and pending flags are cleared with grants
+       blocked during the global reset.
+     - Implemented in the readout RTL. The logic bench with random pin changes, also inside
+       the reset window, and two pixels firing in one clock at count 2^n - 1, is pending.
+   * - R5
+     - An edge-timed one-shot is cut short by its own reset (pd rises above vref in ns), so req
+       lasts about 25 ns at ff_hot and the 20 MHz readout misses half of the requests.
+     - high
+     - The pulse is latched and held for at least t_os and until the comparator has recovered,
+       with t_os of at least 120 ns at ff_hot.
+     - pixel bench figure req_ns (own row pixel_req_width) at every corner; function row.
+   * - R6
+     - The OTA lags a slow ramp by C_o/g_o, about 0.4 us, so with t_os the dead time was 0.5
+       to 0.6 us and the linearity margin was gone.
+     - medium
+     - Dead time t_os + t_cmp at most 0.5 us at 20 nA at every corner, OTA output load at most
+       5 fF.
+     - pixel bench figure dead_ns (own row pixel_dead_time); linearity row.
+   * - R7
+     - An lv reset switch leaks 25 pA (tt) to 250 pA (ff) at 70 C against a 5 pA share, and the
+       hv PMOS has only about 0.3 V of overdrive at ss_cold.
+     - medium
+     - A long hv PMOS sized to reset the node within t_os at ss_cold; its turn-off charge is a
+       model parameter.
+     - leakage row at ff_hot; pixel bench figure reset_mv. The model is pending.
+   * - R8
+     - The rate law used C_int alone, but pd carries about 0.1 pF more, so rates were 9 % (tt)
+       to 17 % (ss_cold) below the model, and a 24 ms run held one whole period at 50 pA.
+     - medium
+     - C is the whole pd capacitance, measured at each corner; the linearity run holds three
+       whole periods at 50 pA at ss_cold (42 ms).
+     - pixel bench figure cpd_ff; linearity bench length. The model row is pending.
+   * - R9
+     - The timer budget is multiplicative: R C spans -19 % to +22 % with the crossings, so a
+       1 ms nominal left +7.9 % at ss_cold, and leakage on the 0.8 nA discharge node was not
+       budgeted.
+     - medium
+     - Nominal 0.96 ms, C_t leakage at most 8 pA at 70 C, and a cascoded ratio mirror.
+     - timeout row at every corner. The runs at the crossings are pending.
+   * - R10
+     - hold did not stop the timer: with tmo_en and hold, time-out frames repeat every 1 ms
+       during hold, and the first frame after release times out early.
+     - medium
+     - hold drives rst and tstart and clears the counters; its release ends like a global
+       reset.
+     - Implemented in the readout RTL; the tfns bench changes its scene under hold and checks
+       the full-length time-out after release. The logic bench case is pending.
+   * - R11
+     - The 24 ms linearity run holds about 1,900 spikes (5 to 13 min a corner), and the
+       co-simulated tfns run was not budgeted.
+     - medium
+     - Linearity parks each pixel by rst after about 21 periods; tfns is budgeted at 3 to 8 min
+       a corner.
+     - CI wall time recorded in the README; bench minutes in the sign-off configuration.
+   * - S1
+     - The leakage bench could read the slope where the reset switch has almost no voltage
+       across it. Channel leakage that charges pd then nearly vanishes, gate tunnelling
+       discharges it, and the signed sum passes while the net leakage over most of the ramp is
+       more than twice the limit. The linearity fit hides it in its offset.
+     - medium
+     - The zero-current slope is taken at eight pd levels, from 40 mV below vdd to 70 mV above
+       vref, and the figure is the largest magnitude.
+     - leakage bench (row leakage).
+   * - S2
+     - The mode pins entered the control logic unsynchronised. A pin changed near a clock edge
+       could be seen by some registers and not others, for example entering the global reset
+       without reloading its 32-clk counter, so the next frame starts from partly reset pixels.
+     - medium
+     - Every mode pin (cnt_en, tmo_en, hold, n_sel, tmo_sel) passes two flops before any
+       compare or sample, and a change during a global reset restarts its count.
+     - Implemented in the readout RTL. The logic bench case (pin changes on every phase of the
+       reset window) and the flow's crossing check are pending.

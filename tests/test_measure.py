@@ -1,0 +1,152 @@
+import math
+
+import numpy as np
+import pytest
+
+from sunline.measure import (MeasureError, leakage_current, linearity_error_pct, rate, read_columns, rising_edges,
+                             sigma_pct, spice_number, straight_line_fit, worst_relative_error_pct)
+
+
+def pulse_train(frequency, width, start, stop, step=1e-9, high=1.2):
+    time = np.arange(0, stop, step)
+    phase = (time - start) % (1 / frequency)
+    value = np.where((time >= start) & (phase < width), high, 0.0)
+    return time, value
+
+
+# RATES
+
+def test_rate_of_known_pulse_train():
+    time, value = pulse_train(46e3, 150e-9, 3e-6, 300e-6)
+    assert rate(time, value, 0.6) == pytest.approx(46e3, rel=1e-4)
+
+
+def test_rate_ignores_the_interval_before_the_first_edge():
+    # the first edge comes late, as after a reset; counting from t = 0 would read 25 % low
+    time, value = pulse_train(10e3, 1e-6, 50e-6, 450e-6, step=1e-8)
+    assert rate(time, value, 0.6) == pytest.approx(10e3, rel=1e-4)
+
+
+def test_rising_edges_not_falling():
+    time, value = pulse_train(1e6, 200e-9, 100e-9, 3e-6)
+    edges = rising_edges(time, value, 0.6)
+    assert edges[:3] == pytest.approx([100e-9, 1.1e-6, 2.1e-6], abs=2e-9)
+
+
+def test_rate_needs_two_edges():
+    time, value = pulse_train(1e3, 1e-6, 10e-6, 500e-6)
+    with pytest.raises(MeasureError):
+        rate(time, value, 0.6)
+
+
+def test_rate_limited_to_periods():
+    time = np.arange(0, 100e-6, 1e-9)
+    # ten periods of 5 us, then faster ones of 2 us
+    edges = list(np.arange(1e-6, 51e-6, 5e-6)) + list(np.arange(53e-6, 99e-6, 2e-6))
+    value = np.zeros_like(time)
+    for edge in edges:
+        value[(time >= edge) & (time < edge + 0.5e-6)] = 1.2
+    assert rate(time, value, 0.6, periods=9) == pytest.approx(200e3, rel=1e-3)
+
+
+# LINEARITY
+
+def test_fit_recovers_gain_and_offset_signs():
+    current = np.geomspace(50e-12, 20e-9, 8)
+    gain, offset = straight_line_fit(current, 2.3e12 * current - 4.0)
+    assert gain == pytest.approx(2.3e12, rel=1e-9)
+    assert offset == pytest.approx(-4.0, rel=1e-6)
+
+
+def test_linearity_of_a_straight_line_is_zero():
+    current = np.geomspace(50e-12, 20e-9, 8)
+    assert linearity_error_pct(current, 2.3e12 * current + 10) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("measured", [[1.05, 0.98, 1.0], [1.0, 0.98, 1.05], [0.93, 1.02, 1.0], [1.0, 1.02, 0.93]])
+def test_worst_relative_error_in_either_order_and_sign(measured):
+    expected = 7.0 if 0.93 in measured else 5.0
+    assert worst_relative_error_pct(measured, [1.0, 1.0, 1.0]) == pytest.approx(expected)
+
+
+def test_linearity_catches_a_bent_middle():
+    current = np.geomspace(50e-12, 20e-9, 8)
+    rates = 2.3e12 * current
+    rates[4] *= 1.05
+    assert 3.0 < linearity_error_pct(current, rates) < 5.0
+
+
+def test_linearity_compression_of_dead_time():
+    # a 0.5 us dead time at 20 nA: 2.3 % compression at 46 kHz, about half of it after the fit
+    current = np.geomspace(50e-12, 20e-9, 8)
+    ideal = current / (1.1e-12 * 0.4)
+    rates = 1 / (1 / ideal + 0.5e-6)
+    error = linearity_error_pct(current, rates)
+    assert 0.8 < error < 2.3
+
+
+def test_linearity_refuses_bad_rates():
+    with pytest.raises(MeasureError):
+        linearity_error_pct([1e-9, 2e-9, 3e-9], [1e3, float("nan"), 3e3])
+    with pytest.raises(MeasureError):
+        linearity_error_pct([1e-9, 2e-9], [1e3, 2e3])
+
+
+# SPREAD
+
+def test_sigma_of_known_values():
+    assert sigma_pct([99, 101, 99, 101]) == pytest.approx(100 * math.sqrt(4 / 3) / 100, rel=1e-9)
+
+
+def test_sigma_refuses_one_value():
+    with pytest.raises(MeasureError):
+        sigma_pct([1.0])
+
+
+# LEAKAGE
+
+@pytest.mark.parametrize("leak", [5e-12, -5e-12])
+def test_leakage_from_two_slopes_keeps_its_sign(leak):
+    capacitance, test = 1.1e-12, 1e-9
+    time = np.linspace(0, 1e-3, 2001)
+    stop = 200e-6
+    lit = 1.2 - (test + leak) * np.minimum(time, stop) / capacitance
+    value = lit - leak * np.maximum(time - stop, 0) / capacitance
+    found = leakage_current(time, value, (0, stop), (stop, 1e-3), test)
+    assert found == pytest.approx(leak, rel=1e-6)
+
+
+def test_leakage_refuses_a_missing_test_current():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(MeasureError):
+        leakage_current(time, np.full_like(time, 1.0), (0, 5e-4), (5e-4, 1e-3), 1e-9)
+
+
+# FILES
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0 0.1 0 1.0\n 1e-9 0.2 1e-9 1.1\n")
+    columns = read_columns(path, ["a", "b"])
+    assert list(columns["b"][1]) == [1.0, 1.1]
+
+
+@pytest.mark.parametrize("text", ["", "0 0.1 0\n", "0 0.1 0 x\n", "0 nan 0 1\n", "1 0 1 0\n0 0 0 0\n"])
+def test_read_columns_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_columns(path, ["a", "b"])
+
+
+def test_read_columns_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_columns(tmp_path / "none.txt", ["a"])
+
+
+def test_spice_numbers():
+    assert spice_number("2.5n") == pytest.approx(2.5e-9)
+    assert spice_number("1meg") == pytest.approx(1e6)
+    assert spice_number("33.4m") == pytest.approx(33.4e-3)
+    with pytest.raises(MeasureError):
+        spice_number("fast")
