@@ -30,9 +30,14 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@
 
 # READOUT FOR CO-SIMULATION
-rtl: build/rtl/readout.vvp
+rtl: build/rtl/readout.vvp build/rtl/readout_clock.vvp
 
 build/rtl/readout.vvp: rtl/readout.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# the readout with its clock and receiver, for the tfns bench
+build/rtl/readout_clock.vvp: rtl/readout.sv benches/readout_clock.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 

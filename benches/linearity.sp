@@ -5,20 +5,22 @@ sunline linearity: free-running line, pixel i at 50 pA * 400^(i/7)
 .include benches/supply.spice
 
 * PHOTODIODES
-Xpd0 pd0 0 photodiode iph=50p
-Xpd1 pd1 0 photodiode iph=117.7p
-Xpd2 pd2 0 photodiode iph=277.0p
-Xpd3 pd3 0 photodiode iph=651.8p
+* The four dimmest pixels start at 20 nA for 18 us, which takes pd from vdd to about 40 mV
+* above vref at the smallest pd capacitance, and then drop to their own current. Only the
+* interval up to the first spike is shortened, and the rate counts whole periods after it.
+Xpd0 pd0 0 photodiode iph=20n iph_next=50p tscene=23u
+Xpd1 pd1 0 photodiode iph=20n iph_next=117.7p tscene=23u
+Xpd2 pd2 0 photodiode iph=20n iph_next=277.0p tscene=23u
+Xpd3 pd3 0 photodiode iph=20n iph_next=651.8p tscene=23u
 Xpd4 pd4 0 photodiode iph=1.534n
 Xpd5 pd5 0 photodiode iph=3.611n
 Xpd6 pd6 0 photodiode iph=8.498n
 Xpd7 pd7 0 photodiode iph=20n
 
 * RESET DRIVERS
-* Every pixel leaves reset at 5 us. Each pixel from the 277 pA one up is parked in reset
+* Every pixel leaves reset at 5 us. Each pixel from the 652 pA one up is parked in reset
 * after about 21 periods, which is enough for its rate and saves most of the run's steps.
 Vrelease release 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
-Vpark2 park2 0 pwl(0 {vdd} 5u {vdd} 5.01u 0 33.4m 0 33.41m {vdd})
 Vpark3 park3 0 pwl(0 {vdd} 5u {vdd} 5.01u 0 14.2m 0 14.21m {vdd})
 Vpark4 park4 0 pwl(0 {vdd} 5u {vdd} 5.01u 0 6.03m 0 6.04m {vdd})
 Vpark5 park5 0 pwl(0 {vdd} 5u {vdd} 5.01u 0 2.56m 0 2.57m {vdd})
@@ -26,7 +28,7 @@ Vpark6 park6 0 pwl(0 {vdd} 5u {vdd} 5.01u 0 1.09m 0 1.1m {vdd})
 Vpark7 park7 0 pwl(0 {vdd} 5u {vdd} 5.01u 0 0.467m 0 0.477m {vdd})
 Xrst0 rst0 release vdd 0 sg13g2_buf_2
 Xrst1 rst1 release vdd 0 sg13g2_buf_2
-Xrst2 rst2 park2 vdd 0 sg13g2_buf_2
+Xrst2 rst2 release vdd 0 sg13g2_buf_2
 Xrst3 rst3 park3 vdd 0 sg13g2_buf_2
 Xrst4 rst4 park4 vdd 0 sg13g2_buf_2
 Xrst5 rst5 park5 vdd 0 sg13g2_buf_2
@@ -52,8 +54,10 @@ Xin6 req6_in req6 vdd 0 sg13g2_buf_1
 Xin7 req7_in req7 vdd 0 sg13g2_buf_1
 Xin_tmo tmo_in tmo vdd 0 sg13g2_buf_1
 
+.include benches/step_clock.spice
+
 .save v(req0) v(req1) v(req2) v(req3) v(req4) v(req5) v(req6) v(req7)
-.tran 100n 42m 0 1u
+.tran 100n 32m 0 2.5u
 
 .control
 run

@@ -13,7 +13,7 @@ PERIODS = 20
 
 def main():
     deck = Path(__file__).with_name("linearity.sp").read_text()
-    currents = dict((int(index), spice_number(value)) for index, value in re.findall(r"(?m)^Xpd(\d) \S+ \S+ photodiode iph=(\S+)", deck))
+    currents = dict((int(index), spice_number(value)) for index, value in re.findall(r"(?m)^Xpd(\d) \S+ \S+ photodiode (?:iph=\S+ iph_next=)?(?:iph=)?(\S+)", deck))
     if sorted(currents) != list(range(8)):
         sys.exit("linearity_post: the deck's photocurrents can't be read")
     names = [f"req{pixel}" for pixel in range(8)]

@@ -2,15 +2,7 @@ sunline tfns: whole line with the readout in co-simulation, a spot in TFnS and t
 
 .include spice/photodiode.spice
 .include spice/line.spice
-
-* SUPPLY AND VREF
-Vsupply vsupply 0 {vdd}
-Rsupply vsupply vdd 2
-Csupply vdd 0 100p
-Vvref vref_source 0 {vdd - 0.4}
-Rvref vref_source vref 1k
-Cvref vref 0 20p
-Vibias vdd ibias_meter 0
+.include benches/supply.spice
 
 * SCENE
 * A Gaussian spot of 1.5 pitch sigma centred at pixel 3.3 on a 1 nA floor, then the same
@@ -43,10 +35,9 @@ Xin_req6 req6_in req6 vdd 0 sg13g2_buf_1
 Xin_req7 req7_in req7 vdd 0 sg13g2_buf_1
 Xin_tmo tmo_in tmo vdd 0 sg13g2_buf_1
 
-* CLOCK, POWER-ON RESET AND MODE PINS
+* POWER-ON RESET AND MODE PINS
 * rst_n is released at 30 us, after the reference has settled. TFnS with time-out, n_sel = 2
 * (four winners) and tmo_sel = 1 (two timer periods); hold is pulsed across the scene change.
-Vclk clk 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 Vrst_n rst_n 0 pwl(0 0 30u 0 30.01u {vdd})
 Vcnt_en cnt_en 0 {vdd}
 Vtmo_en tmo_en 0 {vdd}
@@ -57,25 +48,28 @@ Vtmo_sel1 tmo_sel1 0 0
 Vtmo_sel0 tmo_sel0 0 {vdd}
 
 * READOUT
+* The RTL runs with its 20 MHz clock and the receiver inside Icarus, so no clock edge forces
+* a time step on the line. The receiver writes every event to events.txt. d_cosim holds each
+* output for 100 ns, the longest step of the run: Icarus can't step back, and a shorter delay
+* makes ngspice cut a step that Icarus has already run past ("time reversal").
 .model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd}
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-.model readout_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/readout.vvp"]
-Ain [clk rst_n req7_in req6_in req5_in req4_in req3_in req2_in req1_in req0_in tmo_in
+.model readout_rtl d_cosim simulation="ivlng" delay=100n sim_args=["$ROOT/build/rtl/readout_clock.vvp"]
+Ain [rst_n req7_in req6_in req5_in req4_in req3_in req2_in req1_in req0_in tmo_in
 + cnt_en tmo_en hold n_sel1 n_sel0 tmo_sel1 tmo_sel0]
-+ [d_clk d_rst_n d_req7 d_req6 d_req5 d_req4 d_req3 d_req2 d_req1 d_req0 d_tmo
++ [d_rst_n d_req7 d_req6 d_req5 d_req4 d_req3 d_req2 d_req1 d_req0 d_tmo
 + d_cnt_en d_tmo_en d_hold d_n_sel1 d_n_sel0 d_tmo_sel1 d_tmo_sel0] to_logic
-Areadout [d_clk d_rst_n d_req7 d_req6 d_req5 d_req4 d_req3 d_req2 d_req1 d_req0 d_tmo
+Areadout [d_rst_n d_req7 d_req6 d_req5 d_req4 d_req3 d_req2 d_req1 d_req0 d_tmo
 + d_cnt_en d_tmo_en d_hold d_n_sel1 d_n_sel0 d_tmo_sel1 d_tmo_sel0]
-+ [d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0 d_tstart
-+ d_ev_valid d_ev_addr2 d_ev_addr1 d_ev_addr0 d_ev_frame d_ev_timeout] readout_rtl
++ [d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0 d_tstart] readout_rtl
 Aout [q_rst7 q_rst6 q_rst5 q_rst4 q_rst3 q_rst2 q_rst1 q_rst0 q_tstart]
 + [rst7_out rst6_out rst5_out rst4_out rst3_out rst2_out rst1_out rst0_out tstart_out] to_analog
 
 * POWER-ON STATE
 * ngspice solves the operating point before Icarus runs, while the co-simulated outputs still
 * read 0. A power-on pulse, ORed onto rst and tstart, gives them the level that rst_n low sets
-* in the readout's flops, and ends after the first clock edge has set those flops.
-Vpower_on power_on 0 pwl(0 {vdd} 40n {vdd} 41n 0)
+* in the readout's flops, and ends after Icarus has set those flops.
+Vpower_on power_on 0 pwl(0 {vdd} 200n {vdd} 201n 0)
 Apower_on [power_on] [d_power_on] to_logic
 .model or2 d_or rise_delay=100p fall_delay=100p
 Aor_rst0 [d_rst0 d_power_on] q_rst0 or2
@@ -100,11 +94,10 @@ Xout_rst7 rst7 rst7_out vdd 0 sg13g2_buf_2
 Xout_tstart tstart tstart_out vdd 0 sg13g2_buf_2
 
 .save v(pd3) v(req3) v(tmo) v(tstart)
-.tran 20n 2.85m
+.tran 100n 2.85m 0 100n
 
 .control
 run
-eprvcd d_clk d_rst0 d_tstart d_ev_valid d_ev_addr2 d_ev_addr1 d_ev_addr0 d_ev_frame d_ev_timeout d_hold > events.vcd
 .endc
 
 .end

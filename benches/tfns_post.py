@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sunline.events import count_errors, frames, read_vcd  # noqa: E402
+from sunline.events import count_errors, frames, read_events  # noqa: E402
 from sunline.measure import format_figure, spice_number  # noqa: E402
 
 DECK = Path(__file__).with_name("tfns.sp")
@@ -14,22 +14,20 @@ N_SEL, TMO_SEL = 2, 1
 
 
 def scene(deck):
-    """Spot and dark photocurrents, the scene change and the hold release, as the deck sets them."""
+    """Spot and dark photocurrents and the time of the change, as the deck sets them."""
     text = deck.read_text()
     pixels = sorted((int(index), spice_number(now), spice_number(then))
                     for index, now, then in re.findall(r"(?m)^Xpd(\d) .* photodiode iph=(\S+) iph_next=(\S+)", text))
     change = re.search(r"(?m)^\.param tscene = (\S+)", text)
-    hold = re.search(r"(?m)^Vhold .*pwl\(([^)]*)\)", text)
-    if len(pixels) != 8 or [pixel[0] for pixel in pixels] != list(range(8)) or not change or not hold:
+    if len(pixels) != 8 or [pixel[0] for pixel in pixels] != list(range(8)) or not change:
         sys.exit("tfns_post: the deck's scene can't be read")
-    release = spice_number(hold[1].split()[-2])
-    return [(0.0, [pixel[1] for pixel in pixels]), (spice_number(change[1]), [pixel[2] for pixel in pixels])], release
+    return [(0.0, [pixel[1] for pixel in pixels]), (spice_number(change[1]), [pixel[2] for pixel in pixels])]
 
 
 def main():
-    scenes, release = scene(DECK)
-    found = frames(read_vcd(Path(os.environ["SIGNOFF_DIR"]) / "events.vcd"))
-    errors, notes = count_errors(found, scenes, N_SEL, TMO_SEL, release)
+    scenes = scene(DECK)
+    found = frames(read_events(Path(os.environ["SIGNOFF_DIR"]) / "events.txt"))
+    errors, notes = count_errors(found, scenes, N_SEL, TMO_SEL)
     for note in notes:
         print("note:", note)
     timeouts = [frame for frame in found if frame.timed_out]

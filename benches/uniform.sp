@@ -48,8 +48,10 @@ Xin6 req6_in req6 vdd 0 sg13g2_buf_1
 Xin7 req7_in req7 vdd 0 sg13g2_buf_1
 Xin_tmo tmo_in tmo vdd 0 sg13g2_buf_1
 
+.include benches/step_clock.spice
+
 .save v(req0) v(req1) v(req2) v(req3) v(req4) v(req5) v(req6) v(req7) i(vline) i(vibias)
-.tran 100n 1.9m 0 1u
+.tran 100n 1.9m 0 2.5u
 
 .control
 run
