@@ -8,17 +8,17 @@ sunline leakage: zero-current slope of the pd node at eight levels between vdd a
 * A 1 nA test current, then none. Its length sets where pixel k stops: 40 mV to 330 mV below
 * vdd in eight steps, so the zero-current slope is taken from just below vdd to just above vref.
 * The dark current is zero, and the junction capacitance stays.
-Xpd0 pd0 0 photodiode iph=1n idark=0 iph_next=0 tscene=49u
-Xpd1 pd1 0 photodiode iph=1n idark=0 iph_next=0 tscene=94.6u
-Xpd2 pd2 0 photodiode iph=1n idark=0 iph_next=0 tscene=140.1u
-Xpd3 pd3 0 photodiode iph=1n idark=0 iph_next=0 tscene=185.7u
-Xpd4 pd4 0 photodiode iph=1n idark=0 iph_next=0 tscene=231.3u
-Xpd5 pd5 0 photodiode iph=1n idark=0 iph_next=0 tscene=276.9u
-Xpd6 pd6 0 photodiode iph=1n idark=0 iph_next=0 tscene=322.4u
-Xpd7 pd7 0 photodiode iph=1n idark=0 iph_next=0 tscene=368u
+Xpd0 pd0 0 photodiode iph=1n idark=0 iph_next=0 tscene=84u
+Xpd1 pd1 0 photodiode iph=1n idark=0 iph_next=0 tscene=129.6u
+Xpd2 pd2 0 photodiode iph=1n idark=0 iph_next=0 tscene=175.1u
+Xpd3 pd3 0 photodiode iph=1n idark=0 iph_next=0 tscene=220.7u
+Xpd4 pd4 0 photodiode iph=1n idark=0 iph_next=0 tscene=266.3u
+Xpd5 pd5 0 photodiode iph=1n idark=0 iph_next=0 tscene=311.9u
+Xpd6 pd6 0 photodiode iph=1n idark=0 iph_next=0 tscene=357.4u
+Xpd7 pd7 0 photodiode iph=1n idark=0 iph_next=0 tscene=403u
 
 * RESET DRIVERS
-Vrelease release 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+Vrelease release 0 pwl(0 0 10u {vdd} 40u {vdd} 40.01u 0)
 Xrst0 rst0 release vdd 0 sg13g2_buf_2
 Xrst1 rst1 release vdd 0 sg13g2_buf_2
 Xrst2 rst2 release vdd 0 sg13g2_buf_2
@@ -27,7 +27,7 @@ Xrst4 rst4 release vdd 0 sg13g2_buf_2
 Xrst5 rst5 release vdd 0 sg13g2_buf_2
 Xrst6 rst6 release vdd 0 sg13g2_buf_2
 Xrst7 rst7 release vdd 0 sg13g2_buf_2
-Vtstart tstart_drive 0 {vdd}
+Vtstart tstart_drive 0 pwl(0 0 10u {vdd})
 Xtstart tstart tstart_drive vdd 0 sg13g2_buf_2
 
 * LINE
@@ -48,13 +48,13 @@ Xin7 req7_in req7 vdd 0 sg13g2_buf_1
 Xin_tmo tmo_in tmo vdd 0 sg13g2_buf_1
 
 .save v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7) v(req0) v(req7)
-.tran 1u 1.4m
+.tran 1u 1.45m
 
 .control
 run
 wrdata pd.txt v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
-meas tran fired0 max v(req0) from=10u to=1.4m
-meas tran fired7 max v(req7) from=10u to=1.4m
+meas tran fired0 max v(req0) from=45u to=1.45m
+meas tran fired7 max v(req7) from=45u to=1.45m
 .endc
 
 .end

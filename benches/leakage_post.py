@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sunline.measure import format_figure, leakage_current, read_columns, spice_number  # noqa: E402
 
 TEST_CURRENT = 1e-9
-RELEASE = 5e-6
+RELEASE = 40e-6
 GUARD = 20e-6       # left out after each change, while the node and the comparator settle
 
 

@@ -13,16 +13,15 @@ PERIODS = 20
 
 def main():
     deck = Path(__file__).with_name("linearity.sp").read_text()
-    currents = dict((int(index), spice_number(value)) for index, value in re.findall(r"(?m)^Xpd(\d) \S+ \S+ photodiode (?:iph=\S+ iph_next=)?(?:iph=)?(\S+)", deck))
-    if sorted(currents) != list(range(8)):
-        sys.exit("linearity_post: the deck's photocurrents can't be read")
-    names = [f"req{pixel}" for pixel in range(8)]
-    columns = read_columns(Path(os.environ["SIGNOFF_DIR"]) / "req.txt", names)
+    currents = [spice_number(value) for value in re.findall(r"(?m)^alterparam iph_test = (\S+)", deck)]
+    if len(currents) != 8:
+        sys.exit("linearity_post: the deck's eight test currents can't be read")
+    folder = Path(os.environ["SIGNOFF_DIR"])
     threshold = float(os.environ["SIGNOFF_VDD"]) / 2
-    rates = [rate(*columns[name], threshold, PERIODS) for name in names]
+    rates = [rate(*read_columns(folder / f"req{pixel}.txt", ["req"])["req"], threshold, PERIODS) for pixel in range(8)]
     for pixel, value in enumerate(rates):
         print(format_figure(f"rate{pixel}_hz", value))
-    print(format_figure("error_pct", linearity_error_pct([currents[pixel] for pixel in range(8)], rates)))
+    print(format_figure("error_pct", linearity_error_pct(currents, rates)))
 
 
 if __name__ == "__main__":

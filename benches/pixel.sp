@@ -41,7 +41,6 @@ Xw_low req_low 0 cparasitic C=20f
 * With the kit's gate-tunnelling current, Newton iterations at a firing fail (timestep too small)
 * at the default charge tolerance or after long steps. The tight tolerance and the 10 ns step
 * bound below avoid it.
-.option chgtol=1e-17
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ sunline tfns: whole line with the readout in co-simulation, a spot in TFnS and t
 * SCENE
 * A Gaussian spot of 1.5 pitch sigma centred at pixel 3.3 on a 1 nA floor, then the same
 * scene 400 times dimmer (every pixel at most 50 pA), changed while hold is high.
-.param tscene = 172u
+.param tscene = 182u
 Xpd0 pd0 0 photodiode iph=2.688n iph_next=6.72p tscene={tscene}
 Xpd1 pd1 0 photodiode iph=6.864n iph_next=17.16p tscene={tscene}
 Xpd2 pd2 0 photodiode iph=14.05n iph_next=35.12p tscene={tscene}
@@ -36,12 +36,12 @@ Xin_req7 req7_in req7 vdd 0 sg13g2_buf_1
 Xin_tmo tmo_in tmo vdd 0 sg13g2_buf_1
 
 * POWER-ON RESET AND MODE PINS
-* rst_n is released at 30 us, after the reference has settled. TFnS with time-out, n_sel = 2
+* rst_n is released at 40 us, after the supply ramp and the reference have settled. TFnS with time-out, n_sel = 2
 * (four winners) and tmo_sel = 1 (two timer periods); hold is pulsed across the scene change.
-Vrst_n rst_n 0 pwl(0 0 30u 0 30.01u {vdd})
+Vrst_n rst_n 0 pwl(0 0 40u 0 40.01u {vdd})
 Vcnt_en cnt_en 0 {vdd}
 Vtmo_en tmo_en 0 {vdd}
-Vhold hold 0 pwl(0 0 170u 0 170.01u {vdd} 180u {vdd} 180.01u 0)
+Vhold hold 0 pwl(0 0 180u 0 180.01u {vdd} 190u {vdd} 190.01u 0)
 Vn_sel1 n_sel1 0 {vdd}
 Vn_sel0 n_sel0 0 0
 Vtmo_sel1 tmo_sel1 0 0
@@ -62,25 +62,8 @@ Ain [rst_n req7_in req6_in req5_in req4_in req3_in req2_in req1_in req0_in tmo_i
 Areadout [d_rst_n d_req7 d_req6 d_req5 d_req4 d_req3 d_req2 d_req1 d_req0 d_tmo
 + d_cnt_en d_tmo_en d_hold d_n_sel1 d_n_sel0 d_tmo_sel1 d_tmo_sel0]
 + [d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0 d_tstart] readout_rtl
-Aout [q_rst7 q_rst6 q_rst5 q_rst4 q_rst3 q_rst2 q_rst1 q_rst0 q_tstart]
+Aout [d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0 d_tstart]
 + [rst7_out rst6_out rst5_out rst4_out rst3_out rst2_out rst1_out rst0_out tstart_out] to_analog
-
-* POWER-ON STATE
-* ngspice solves the operating point before Icarus runs, while the co-simulated outputs still
-* read 0. A power-on pulse, ORed onto rst and tstart, gives them the level that rst_n low sets
-* in the readout's flops, and ends after Icarus has set those flops.
-Vpower_on power_on 0 pwl(0 {vdd} 200n {vdd} 201n 0)
-Apower_on [power_on] [d_power_on] to_logic
-.model or2 d_or rise_delay=100p fall_delay=100p
-Aor_rst0 [d_rst0 d_power_on] q_rst0 or2
-Aor_rst1 [d_rst1 d_power_on] q_rst1 or2
-Aor_rst2 [d_rst2 d_power_on] q_rst2 or2
-Aor_rst3 [d_rst3 d_power_on] q_rst3 or2
-Aor_rst4 [d_rst4 d_power_on] q_rst4 or2
-Aor_rst5 [d_rst5 d_power_on] q_rst5 or2
-Aor_rst6 [d_rst6 d_power_on] q_rst6 or2
-Aor_rst7 [d_rst7 d_power_on] q_rst7 or2
-Aor_tstart [d_tstart d_power_on] q_tstart or2
 
 * READOUT OUTPUT DRIVERS
 Xout_rst0 rst0 rst0_out vdd 0 sg13g2_buf_2
@@ -93,10 +76,13 @@ Xout_rst6 rst6 rst6_out vdd 0 sg13g2_buf_2
 Xout_rst7 rst7 rst7_out vdd 0 sg13g2_buf_2
 Xout_tstart tstart tstart_out vdd 0 sg13g2_buf_2
 
-.save v(pd3) v(req3) v(tmo) v(tstart)
-.tran 100n 2.85m 0 100n
+.save v(pd3) v(req3) v(tmo) v(tstart) v(rst0)
+.tran 100n 2.86m 0 100n
 
+* The run stops at the global reset that follows the dark frame's time-out, which is the last
+* event the bench checks, so the line is not simulated further than needed.
 .control
+stop when time > 250u when v(rst0) > 0.5
 run
 .endc
 

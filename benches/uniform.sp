@@ -1,5 +1,8 @@
 sunline uniform: free-running line with every pixel at 1 nA
 
+* The run holds one whole period of every pixel after its first spike, which is all that the
+* rates and the power need, because each mismatch sample of the line is slow to simulate.
+
 .include spice/photodiode.spice
 .include spice/line.spice
 .include benches/supply.spice
@@ -15,9 +18,9 @@ Xpd6 pd6 0 photodiode iph=1n
 Xpd7 pd7 0 photodiode iph=1n
 
 * RESET DRIVERS
-* rst of every pixel is released at 5 us, and the timer is parked, as the readout does in
-* free-running mode.
-Vrelease release 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+* rst of every pixel is released at 40 us, after the supply ramp and the reference have
+* settled, and the timer is parked, as the readout does in free-running mode.
+Vrelease release 0 pwl(0 0 10u {vdd} 40u {vdd} 40.01u 0)
 Xrst0 rst0 release vdd 0 sg13g2_buf_2
 Xrst1 rst1 release vdd 0 sg13g2_buf_2
 Xrst2 rst2 release vdd 0 sg13g2_buf_2
@@ -26,7 +29,7 @@ Xrst4 rst4 release vdd 0 sg13g2_buf_2
 Xrst5 rst5 release vdd 0 sg13g2_buf_2
 Xrst6 rst6 release vdd 0 sg13g2_buf_2
 Xrst7 rst7 release vdd 0 sg13g2_buf_2
-Vtstart tstart_drive 0 {vdd}
+Vtstart tstart_drive 0 pwl(0 0 10u {vdd})
 Xtstart tstart tstart_drive vdd 0 sg13g2_buf_2
 
 * LINE
@@ -48,10 +51,8 @@ Xin6 req6_in req6 vdd 0 sg13g2_buf_1
 Xin7 req7_in req7 vdd 0 sg13g2_buf_1
 Xin_tmo tmo_in tmo vdd 0 sg13g2_buf_1
 
-.include benches/step_clock.spice
-
 .save v(req0) v(req1) v(req2) v(req3) v(req4) v(req5) v(req6) v(req7) i(vline) i(vibias)
-.tran 100n 1.9m 0 2.5u
+.tran 100n 1m 0 100n
 
 .control
 run

@@ -22,6 +22,50 @@ voltage of forward bias, as SPICE does with fc, so it stays defined there.
 ## Line floated at the tfns operating point
 
 ngspice solves the operating point before Icarus runs, and the co-simulated rst outputs read 0
-there, so every lit pd floated and the transient could not start. A power-on pulse is ORed onto
-rst and tstart in the bench's readout model, giving them the level that rst_n low sets in the
-readout's flops; it ends after the first clock edge.
+there, so every lit pd floated and the transient could not start. A power-on pulse ORed onto rst
+and tstart cured that at tt. At ss_cold and ff_hot the operating point of the whole line still
+failed, because the reference's own operating point at full supply does not converge there
+(gmin and source stepping both fail). Every line bench now ramps the supply and vref up from
+0 V in 10 us, which is also how the line starts on silicon, and releases rst at 40 us. The
+power-on pulse was then no longer needed and was removed.
+
+## Readout clock set the time step of the whole line
+
+With the 20 MHz clock as a source in ngspice, through an adc_bridge or as an XSPICE oscillator,
+every clock edge became a time point of the line: 200 us of the tfns bench took four minutes
+with behavioural pixels, and the 2.85 ms run would have taken about an hour with transistors.
+The clock and the event receiver now run inside Icarus (`benches/readout_clock.sv`), so ngspice
+steps only where the line moves. The whole tfns run takes 7 minutes at tt.
+
+## Icarus could not step back
+
+d_cosim can't undo a step that Icarus has already run. When a readout output changed inside a
+step, d_cosim cut the step back to that time, ngspice then went back past an input event, and
+ngspice printed "time reversal" errors at each timer restart. The outputs now leave d_cosim
+100 ns after the clock edge, which is the longest step of the tfns run, so no step is ever cut.
+The 100 ns latency on rst and tstart is far inside the one-shot time and the timer period.
+
+## Timestep too small at pixel firings
+
+Every bench with the line stopped with "timestep too small" at a pixel firing once ngspice took
+steps of about 1 us, with the failing node at vdd, vref, pd or nbias depending on the run. No
+solver option cured it (chgtol, abstol, gmin, maxord, rshunt, trtol, trap or Gear). The cause is
+the gate-channel tunnelling term of the kit's PSP 103.6 model: with that term switched off in a
+scratch copy of the models, the same runs pass, and no single device is to blame. The runs that
+work take steps of at most 100 ns around every firing. A series resistance on the bench supply
+made the failure come earlier, so the line benches use an ideal supply source.
+
+- The line benches run with Gear integration, chgtol = 1e-17 and a 100 ns step limit. Without
+  chgtol the uniform bench still failed at ss_cold.
+- A step clock was tried (a digital oscillator that drives nothing and whose rate rises near
+  each firing, so that ngspice takes long steps on the ramps only). It passed the uniform bench
+  once but gave failures without a node ("cause unrecorded") elsewhere, so it was dropped.
+- The eight-pixel linearity run failed at every setting tried, even with a 100 ns limit, so the
+  linearity bench runs one pixel of the line at a time with the line's reference.
+
+## tfns stopped after its last check at tt
+
+With chgtol = 1e-17 the tfns run at tt stopped with "timestep too small" at 2.124 ms, as all
+eight pixels left the global reset that follows the dark frame's time-out, although every event
+had been checked by then. The run now stops at that global reset, which is the last event the
+bench judges.
