@@ -47,6 +47,8 @@ Xin6 req6_in req6 vdd 0 sg13g2_buf_1
 Xin7 req7_in req7 vdd 0 sg13g2_buf_1
 Xin_tmo tmo_in tmo vdd 0 sg13g2_buf_1
 
+* chgtol = 1e-17 keeps ngspice going through pixel firings with the kit's MOS model.
+.option chgtol=1e-17
 .save v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7) v(req0) v(req7)
 .tran 1u 1.45m
 

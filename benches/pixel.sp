@@ -36,6 +36,9 @@ Xlow vdd 0 vref nbias pbias pd_low rst_low req_low pixel
 Xload_low req_low_in req_low vdd 0 sg13g2_inv_1
 Xw_low req_low 0 cparasitic C=20f
 
+* chgtol = 1e-17 keeps ngspice going through pixel firings with the kit's MOS model.
+.option chgtol=1e-17
+
 .save v(pd) v(req) v(rst) v(vdd_pixel) v(vref) v(xdut.gate) i(Vpixel) v(pd_low) v(req_low)
 
 * With the kit's gate-tunnelling current, Newton iterations at a firing fail (timestep too small)

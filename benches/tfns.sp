@@ -76,6 +76,11 @@ Xout_rst6 rst6 rst6_out vdd 0 sg13g2_buf_2
 Xout_rst7 rst7 rst7_out vdd 0 sg13g2_buf_2
 Xout_tstart tstart tstart_out vdd 0 sg13g2_buf_2
 
+* chgtol = 1e-17 keeps ngspice going through pixel firings with the kit's MOS model.
+* trtol = 1 (default 7) bounds the truncation error at each firing: with the default, pixels
+* within a few us of their threshold fire in the same 100 ns step as another pixel, an
+* artefact that 5 ns steps do not show (doc/failures.md).
+.option chgtol=1e-17 trtol=1
 .save v(pd3) v(req3) v(tmo) v(tstart) v(rst0)
 .tran 100n 2.86m 0 100n
 

@@ -2,20 +2,24 @@ sunline uniform: free-running line with every pixel at 1 nA
 
 * The run holds one whole period of every pixel after its first spike, which is all that the
 * rates and the power need, because each mismatch sample of the line is slow to simulate.
+* Each photodiode starts at 20 nA for 18 us after the release, as in the linearity bench, which
+* takes pd from vdd to 40 to 100 mV above vref over the corners, so the first spike comes after
+* about 140 us at tt instead of 480 us; only that first interval is shortened. The run's length
+* suits tt, the only corner of the mismatch and power rows.
 
 .include spice/photodiode.spice
 .include spice/line.spice
 .include benches/supply.spice
 
 * PHOTODIODES
-Xpd0 pd0 0 photodiode iph=1n
-Xpd1 pd1 0 photodiode iph=1n
-Xpd2 pd2 0 photodiode iph=1n
-Xpd3 pd3 0 photodiode iph=1n
-Xpd4 pd4 0 photodiode iph=1n
-Xpd5 pd5 0 photodiode iph=1n
-Xpd6 pd6 0 photodiode iph=1n
-Xpd7 pd7 0 photodiode iph=1n
+Xpd0 pd0 0 photodiode iph=20n iph_next=1n tscene=58u
+Xpd1 pd1 0 photodiode iph=20n iph_next=1n tscene=58u
+Xpd2 pd2 0 photodiode iph=20n iph_next=1n tscene=58u
+Xpd3 pd3 0 photodiode iph=20n iph_next=1n tscene=58u
+Xpd4 pd4 0 photodiode iph=20n iph_next=1n tscene=58u
+Xpd5 pd5 0 photodiode iph=20n iph_next=1n tscene=58u
+Xpd6 pd6 0 photodiode iph=20n iph_next=1n tscene=58u
+Xpd7 pd7 0 photodiode iph=20n iph_next=1n tscene=58u
 
 * RESET DRIVERS
 * rst of every pixel is released at 40 us, after the supply ramp and the reference have
@@ -51,8 +55,13 @@ Xin6 req6_in req6 vdd 0 sg13g2_buf_1
 Xin7 req7_in req7 vdd 0 sg13g2_buf_1
 Xin_tmo tmo_in tmo vdd 0 sg13g2_buf_1
 
+* chgtol = 1e-17 keeps ngspice going through pixel firings with the kit's MOS model.
+* trtol = 1 (default 7) bounds the truncation error at each firing: with the default, pixels
+* within a few us of their threshold fire in the same 100 ns step as another pixel, an
+* artefact that 5 ns steps do not show (doc/failures.md).
+.option chgtol=1e-17 trtol=1
 .save v(req0) v(req1) v(req2) v(req3) v(req4) v(req5) v(req6) v(req7) i(vline) i(vibias)
-.tran 100n 1m 0 100n
+.tran 100n 640u 0 100n
 
 .control
 run

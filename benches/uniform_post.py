@@ -7,17 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sunline.measure import MeasureError, format_figure, rate, read_columns, rising_edges, sigma_pct  # noqa: E402
-
-
-def mean_between(time, value, start, stop):
-    """Time average of a sampled waveform from start to stop, by the trapezoid rule."""
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate([[start], time[inside], [stop]])
-    samples = np.interp(grid, time, value)
-    if stop <= start:
-        raise MeasureError("an average needs a window of positive length")
-    return float(np.trapezoid(samples, grid) / (stop - start))
+from sunline.measure import MeasureError, format_figure, mean_between, rate, read_columns, rising_edges, sigma_pct  # noqa: E402
 
 
 def main():

@@ -21,8 +21,8 @@ The last column says what covers each case now, and what is still pending, with 
      - high
      - Each synchronised tmo edge below the count pulses tstart alone for 32 clk, so the
        time-out with tmo_sel = n is 2^n (T + 1.6 us).
-     - tfns bench, dark scene at tmo_sel = 1 (rows function_typ and function). The logic bench
-       with a timer model that holds tmo high, tmo_sel 0 to 3, is pending.
+     - tfns bench, dark scene at tmo_sel = 1, at every corner (rows function_typ and function).
+       The logic bench with a timer model that holds tmo high, tmo_sel 0 to 3, is pending.
    * - R2
      - At the operating point a lit pd sits near 0 V with the comparator tripped and an
        edge-timed one-shot idle, so no spike ever comes. tmo is high at t = 0 because C_t was
@@ -75,15 +75,17 @@ The last column says what covers each case now, and what is still pending, with 
        to 17 % (ss_cold) below the model, and a 24 ms run held one whole period at 50 pA.
      - medium
      - C is the whole pd capacitance, measured at each corner; the linearity run holds three
-       whole periods at 50 pA at ss_cold (42 ms).
-     - pixel bench figure cpd_ff; linearity bench length. The model row is pending.
+       whole periods at 50 pA at ss_cold.
+     - pixel bench figure cpd_ff; linearity bench (each current runs for three whole periods at
+       the slowest corner). The model row is pending.
    * - R9
      - The timer budget is multiplicative: R C spans -19 % to +22 % with the crossings, so a
        1 ms nominal left +7.9 % at ss_cold, and leakage on the 0.8 nA discharge node was not
        budgeted.
      - medium
      - Nominal 0.96 ms, C_t leakage at most 8 pA at 70 C, and a cascoded ratio mirror.
-     - timeout row at every corner. The runs at the crossings are pending.
+     - timeout row at every corner. The timer's bench was also run at the crossings while it was
+       designed (0.78 to 1.16 ms); recording those runs with the others is pending.
    * - R10
      - hold did not stop the timer: with tmo_en and hold, time-out frames repeat every 1 ms
        during hold, and the first frame after release times out early.
@@ -96,8 +98,9 @@ The last column says what covers each case now, and what is still pending, with 
      - The 24 ms linearity run holds about 1,900 spikes (5 to 13 min a corner), and the
        co-simulated tfns run was not budgeted.
      - medium
-     - Linearity parks each pixel by rst after about 21 periods; tfns is budgeted at 3 to 8 min
-       a corner.
+     - Linearity runs one pixel at a time for at most twenty periods, and tfns stops after its
+       last check. Both turned out slower than budgeted (about 12 and 15 min a corner), because
+       the kit's MOS model needs 100 ns steps around every firing.
      - CI wall time recorded in the README; bench minutes in the sign-off configuration.
    * - S1
      - The leakage bench could read the slope where the reset switch has almost no voltage

@@ -98,6 +98,16 @@ def worst_relative_error_pct(measured, reference):
     return 100 * float(np.max(np.abs(measured / reference - 1)))
 
 
+def mean_between(time, value, start, stop):
+    """Time average of a sampled waveform from start to stop, by the trapezoid rule."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"no samples cover {start:g} s to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
 # SPREAD
 
 def sigma_pct(values):

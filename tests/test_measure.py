@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from sunline.measure import (MeasureError, leakage_current, linearity_error_pct, rate, read_columns, rising_edges,
+from sunline.measure import (MeasureError, leakage_current, mean_between, linearity_error_pct, rate, read_columns, rising_edges,
                              sigma_pct, spice_number, straight_line_fit, worst_relative_error_pct)
 
 
@@ -150,3 +150,23 @@ def test_spice_numbers():
     assert spice_number("33.4m") == pytest.approx(33.4e-3)
     with pytest.raises(MeasureError):
         spice_number("fast")
+
+
+# AVERAGES
+
+def test_mean_of_a_pulse_train_is_its_duty():
+    time, value = pulse_train(1e6, 250e-9, 0, 10e-6, step=1e-9, high=1.0)
+    assert mean_between(time, value, 1e-6, 9e-6) == pytest.approx(0.25, abs=2e-3)
+
+
+def test_mean_of_a_ramp_between_two_times():
+    time = np.linspace(0, 1, 101)
+    assert mean_between(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+
+
+def test_mean_refuses_a_window_outside_the_samples():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        mean_between(time, time, 0.5, 2.0)
+    with pytest.raises(MeasureError):
+        mean_between(time, time, 0.6, 0.4)

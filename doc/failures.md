@@ -69,3 +69,22 @@ With chgtol = 1e-17 the tfns run at tt stopped with "timestep too small" at 2.12
 eight pixels left the global reset that follows the dark frame's time-out, although every event
 had been checked by then. The run now stops at that global reset, which is the last event the
 bench judges.
+
+## Pixels fired together in the uniform line
+
+In the first mismatch run of the line at 1 nA, eleven of twelve samples at tt ended, and two of
+them read a rate sigma of 31 %: up to six pixels fired in the same 100 ns step as another pixel,
+and some of them a second time a few us after their own spike. Another sample stopped with
+"timestep too small" at vref. A five-pixel deck whose pixels reach threshold 0.5, 1, 2 and 4 us
+apart at 1 nA (with the reference and the line's wire loads) showed the same: with 100 ns steps
+and ngspice's default truncation tolerance four pixels fired at one instant, and with reltol =
+1e-4 the run stopped at vref. With 5 ns steps the five pixels fired 0.49, 0.98, 1.93 and 3.83 us
+apart, as their photocurrents imply, so the pixels do not couple through vref, nbias or pbias at
+this spacing; the common firing is an error of the integration. rshunt = 1e15 gave the right
+spacing in that deck but not in the mismatch samples. trtol = 1 (default 7), which limits the
+local truncation error, gave the 5 ns answer in the deck within 20 ns and removed the common
+firings in the three bad samples (sigma 0.74, 0.86 and 0.77 %), at 1.5 times the run time; a
+20 ns run of the 0.86 % sample gave the same spike times to 0.1 us and the same sigma. The
+uniform and tfns benches, where pixels fire close together, run with trtol = 1, and the uniform
+bench starts each pixel at 20 nA for 18 us so that its run is 640 us instead of 1 ms (the same
+sample gave the same sigma, 0.86 %, in 290 s instead of 510 s).
