@@ -99,8 +99,9 @@ The last column says what covers each case now, and what is still pending, with 
        co-simulated tfns run was not budgeted.
      - medium
      - Linearity runs one pixel at a time for at most twenty periods, and tfns stops after its
-       last check. Both turned out slower than budgeted (about 12 and 15 min a corner), because
-       the kit's MOS model needs 100 ns steps around every firing.
+       last check. Both turned out slower than budgeted (10 to 11 and 14 min a corner in the
+       CI run of commit eb5b77d), because the kit's MOS model needs 100 ns steps around every
+       firing. The uniform bench starts its pixels near threshold, so its run is 640 us.
      - CI wall time recorded in the README; bench minutes in the sign-off configuration.
    * - S1
      - The leakage bench could read the slope where the reset switch has almost no voltage

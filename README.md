@@ -42,18 +42,18 @@ drawn yet.
 ## Results
 
 All figures are from simulations of the schematic netlists (no layout exists yet), made by the
-CI run `.ci/run` on a clean clone (RUN_NAME). The model, logic and flow rows have no bench yet;
+CI run `.ci/run` of commit eb5b77d on a clean clone, on 2026-12-22. The model, logic and flow rows have no bench yet;
 `signoff/pending` lists them with every other open item.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typ, function: TFnS errors (tfns) | 0 events | 0 | 0 | 0 | met |
 | linearity: worst deviation from the fitted line, 50 pA to 20 nA | 3 % | 1.13 | 1.18 | 1.10 | met |
-| pixel_sigma: rate sigma at 1 nA, mean of 12 samples at tt | 2 % | SIGMA_TT | | | open |
+| pixel_sigma: rate sigma at 1 nA, mean of 12 samples at tt | 2 % | 0.81 | | | met |
 | leakage: dark-equivalent current at 70 C | 10 pA | 1.15 | 0.48 | 2.91 | met |
 | power: line power, all pixels at 1 nA | 8 uW | 2.07 | | | met |
-| timeout: time-out set to 1 ms | 0.7 to 1.3 ms | TMO_TT | TMO_SS | TMO_FF | TMO_STATUS |
-| settling: reference within 1 % after a 10 us ramp | 20 us | 5.65 | 5.75 | 5.30 | met |
+| timeout: time-out set to 1 ms | 0.7 to 1.3 ms | 0.96 | 1.16 | 0.78 | met |
+| settling: reference within 1 % after a 10 us ramp | 20 us | 5.62 | 5.72 | 5.32 | met |
 | startup: reference within 1 % after a 1 ms ramp | 20 us | 0 | 0 | 0 | met |
 | pixel req width (project's own) | at least 120 ns | 180 | 197 | 156 | met |
 | pixel dead time at 20 nA (project's own) | at most 500 ns | 400 | 461 | 339 | met |
@@ -63,9 +63,12 @@ The pixel bench also gives the pd capacitance (1.10 pF at tt, 1.20 pF at ss_cold
 ff_hot) and the reset error (pd ends 2 to 7 mV above vdd). The time-out of the dark tfns frame
 (two timer periods) is 1.93 ms at tt, 2.33 ms at ss_cold and 1.57 ms at ff_hot.
 
-The CI run took CI_WALL on 8 cores. The line benches are slow because the kit's MOS model
-needs time steps of at most 100 ns around every firing (see `doc/failures.md`): tfns takes
-about 12 minutes a corner and linearity about 15.
+The twelve mismatch samples of the line gave rate sigmas from 0.48 to 1.15 %.
+
+The CI run took 22 minutes (1319 s) on 8 cores. The line benches are slow because the kit's
+MOS model needs time steps of at most 100 ns around every firing, and pixels that fire close
+together need a tight truncation tolerance (see `doc/failures.md`): in that run tfns took 10 to
+11 minutes a corner, linearity 14, and each mismatch sample 7.
 
 ## Tools and set-up
 
