@@ -20,8 +20,9 @@ Vrelease release 0 pwl(0 0 6u 0 6.002u {vdd})
 Xrst rst release vdd 0 sg13g2_inv_1
 Xpd pd 0 photodiode iph=20n
 Xdut vdd_pixel 0 vref nbias pbias pd rst req pixel
-Xload req_in req vdd 0 sg13g2_inv_1
-Xw req 0 cparasitic C=20f
+* req drives the readout's input buffer over the line's longest req wire.
+Xload req_in req vdd 0 sg13g2_buf_1
+Xw req 0 cparasitic C=42f
 
 * PIXEL STARTING BELOW VREF
 * A wide NMOS stands in for a photocurrent far stronger than the reset switch: it holds pd_low
@@ -33,8 +34,8 @@ Xpd_low pd_low 0 photodiode iph=20n
 Vrst_low rst_low_drive 0 pwl(0 0 1u {vdd})
 Xrst_low rst_low rst_low_drive vdd 0 sg13g2_inv_1
 Xlow vdd 0 vref nbias pbias pd_low rst_low req_low pixel
-Xload_low req_low_in req_low vdd 0 sg13g2_inv_1
-Xw_low req_low 0 cparasitic C=20f
+Xload_low req_low_in req_low vdd 0 sg13g2_buf_1
+Xw_low req_low 0 cparasitic C=42f
 
 * chgtol = 1e-17 keeps ngspice going through pixel firings with the kit's MOS model.
 .option chgtol=1e-17

@@ -331,7 +331,7 @@ C {lab_pin.sym} 1620 1630 0 1 {name=l209 lab=req}
 C {lab_pin.sym} 1580 1600 0 0 {name=l210 lab=pulse_b}
 C {lab_pin.sym} 1620 1570 0 1 {name=l211 lab=vdd}
 C {lab_pin.sym} 1620 1600 0 1 {name=l212 lab=vdd}
-T {drives the readout input and 20 fF of wire} 1660 1540 0 0 0.2 0.2 {}
+T {drives the readout's input buffer and up to 42 fF of wire} 1660 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1760 0 0 {name=MQ3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1730 0 1 {name=l213 lab=req}
 C {lab_pin.sym} 1580 1760 0 0 {name=l214 lab=pulse_b}

@@ -1,6 +1,7 @@
 # Design failures
 
-Each failure met while building sunline, with its cause and the fix.
+Each failure met while building sunline, with its cause and the fix. Figures come from runs made
+while designing, outside CI, unless a CI run is named.
 
 ## Photodiode model leaked more than any dark current
 
@@ -35,7 +36,8 @@ With the 20 MHz clock as a source in ngspice, through an adc_bridge or as an XSP
 every clock edge became a time point of the line: 200 us of the tfns bench took four minutes
 with behavioural pixels, and the 2.85 ms run would have taken about an hour with transistors.
 The clock and the event receiver now run inside Icarus (`benches/readout_clock.sv`), so ngspice
-steps only where the line moves. The whole tfns run takes 7 minutes at tt.
+steps only where the line moves. In the CI run of commit eb5b77d the whole tfns run took 10
+minutes at tt.
 
 ## Icarus could not step back
 
@@ -61,7 +63,8 @@ made the failure come earlier, so the line benches use an ideal supply source.
   each firing, so that ngspice takes long steps on the ramps only). It passed the uniform bench
   once but gave failures without a node ("cause unrecorded") elsewhere, so it was dropped.
 - The eight-pixel linearity run failed at every setting tried, even with a 100 ns limit, so the
-  linearity bench runs one pixel of the line at a time with the line's reference.
+  linearity bench runs one pixel of the line at a time with the line's reference. trtol = 1,
+  which later cured the common firings below, was not tried on it.
 
 ## tfns stopped after its last check at tt
 
@@ -72,15 +75,16 @@ bench judges.
 
 ## Pixels fired together in the uniform line
 
-In the first mismatch run of the line at 1 nA, eleven of twelve samples at tt ended, and two of
+In the CI run of commit a59d54b, eleven of the twelve mismatch samples at tt ended, and two of
 them read a rate sigma of 31 %: up to six pixels fired in the same 100 ns step as another pixel,
 and some of them a second time a few us after their own spike. Another sample stopped with
-"timestep too small" at vref. A five-pixel deck whose pixels reach threshold 0.5, 1, 2 and 4 us
-apart at 1 nA (with the reference and the line's wire loads) showed the same: with 100 ns steps
-and ngspice's default truncation tolerance four pixels fired at one instant, and with reltol =
-1e-4 the run stopped at vref. With 5 ns steps the five pixels fired 0.49, 0.98, 1.93 and 3.83 us
-apart, as their photocurrents imply, so the pixels do not couple through vref, nbias or pbias at
-this spacing; the common firing is an error of the integration. rshunt = 1e15 gave the right
+"timestep too small" at vref. A scratch five-pixel deck (not kept), with the reference and the
+line's wire loads, set the first spikes of four pixels 0.5, 1, 2 and 4 us before that of the
+fifth at 1 nA. It showed the same: with 100 ns steps, reltol = 1e-3 and the default truncation
+tolerance four pixels fired at one instant, and with reltol = 1e-4, as the benches run, it
+stopped at vref. With 5 ns steps the four fired 0.49, 0.98, 1.93 and 3.83 us before the fifth,
+as their photocurrents imply, so the pixels do not couple through vref, nbias or pbias at this
+spacing; the common firing is an error of the integration. rshunt = 1e15 gave the right
 spacing in that deck but not in the mismatch samples. trtol = 1 (default 7), which limits the
 local truncation error, gave the 5 ns answer in the deck within 20 ns and removed the common
 firings in the three bad samples (sigma 0.74, 0.86 and 0.77 %), at 1.5 times the run time; a
