@@ -42,7 +42,7 @@ drawn yet.
 ## Results
 
 All figures are from simulations of the schematic netlists (no layout exists yet), made by the
-CI run `.ci/run` of commit eb5b77d on a clean clone, on 2026-12-22. The model, logic and flow rows have no bench yet;
+CI run `.ci/run` of commit 72c0edf on a clean clone, on 2026-12-22. The model, logic and flow rows have no bench yet;
 `signoff/pending` lists them with every other open item.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -65,10 +65,10 @@ ff_hot) and the reset error (pd ends 2 to 7 mV above vdd). The time-out of the d
 
 The twelve mismatch samples of the line gave rate sigmas from 0.48 to 1.15 %.
 
-The CI run took 22 minutes (1319 s) on 8 cores. The line benches are slow because the kit's
+The CI run took 23 minutes (1405 s) on 8 cores. The line benches are slow because the kit's
 MOS model needs time steps of at most 100 ns around every firing, and pixels that fire close
 together need a tight truncation tolerance (see `doc/failures.md`): in that run tfns took 10 to
-11 minutes a corner, linearity 14, and each mismatch sample 7.
+12 minutes a corner, linearity 15, and each mismatch sample 7 to 8.
 
 ## Tools and set-up
 
