@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all deps netlist rtl test line signoff clean
+.PHONY: all deps netlist rtl test line signoff crossings clean
 
 all: deps netlist rtl
 
@@ -51,6 +51,20 @@ line: all
 
 signoff: all
 	signoff run signoff/sunline.toml -j $(JOBS)
+
+# CROSSINGS OUTSIDE CI
+# signoff sim exits 1 when a row is missed, and such a miss belongs in the record, so only
+# other codes stop here. The report fails on any run that gave no value.
+CROSSINGS := benches/crossings.toml
+CROSSING_BENCHES := pixel timeout settling leakage
+CROSSING_RUN := build/signoff/crossings
+
+crossings: all
+	rm -rf $(CROSSING_RUN)
+	corners=$$($(PYTHON) benches/corners_report.py --corners $(CROSSINGS)) || exit 1; \
+	status=0; signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner "$$corners" -j $(JOBS) --out $(CROSSING_RUN) || status=$$?; \
+	test $$status -le 1
+	$(PYTHON) benches/corners_report.py $(CROSSINGS) $(CROSSING_RUN) $(CROSSING_BENCHES) --command "make crossings" -o doc/corners.md
 
 clean:
 	rm -rf build

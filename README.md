@@ -86,6 +86,11 @@ make test    # the measurement code's tests
 ```
 
 `make signoff` runs every bench at every corner, as CI does, and `.ci/run` is the whole CI job.
+`make crossings` runs the pixel, timeout, settling and leakage benches outside CI, at the three
+crossings that the specification's ranges allow (ff at 1.08 V and 70 C, ff at 70 C with passives
+wcs, ss at 0 C with passives bcs) and at the specification's own corners. The crossings are
+corners of `benches/crossings.toml`, which includes the sign-off configuration, so they never
+enter CI. The target writes every figure of those runs to `doc/corners.md`.
 
 ## Layout of the repository
 
@@ -94,8 +99,8 @@ make test    # the measurement code's tests
 | `xschem/` | leaf schematics and symbols; `make netlist` writes `build/netlist/` |
 | `spice/` | the line and the photodiode bench model |
 | `rtl/` | the readout |
-| `benches/` | ngspice benches, their post scripts and the co-simulation wrapper |
+| `benches/` | ngspice benches, their post scripts, the co-simulation wrapper, the crossings and their report |
 | `sunline/` | measurement code (rates, linearity fit, spread, readout events) |
-| `tests/` | pytest tests of the measurement code on signals with known answers |
+| `tests/` | pytest tests of the measurement code on signals with known answers, and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and failure log |
+| `doc/` | design review table, failure log and the record of corners and crossings |
