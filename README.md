@@ -65,7 +65,7 @@ ff_hot) and the reset error (pd ends 2 to 7 mV above vdd). The time-out of the d
 
 The twelve mismatch samples of the line gave rate sigmas from 0.48 to 1.15 %.
 
-At the three crossings of the specification's ranges (`make crossings` at commit 433a182, outside
+At the three crossings of the specification's ranges (`make crossings` at commit 7eb1564, outside
 CI) the pixel, timeout, settling and leakage rows are all met on the schematic netlists. The req
 width comes nearest its limit at ff with 1.08 V and 70 C, where the one-shot's t_os is shortest
 and req lasts 123 ns against the 120 ns minimum. The time-out spans 0.78 to 1.16 ms over all six
