@@ -3,14 +3,15 @@ $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := pixel reference timer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all deps netlist rtl test line signoff crossings clean
+.PHONY: all deps netlist rtl layout pictures test line signoff crossings clean
 
-all: deps netlist rtl
+all: deps netlist rtl layout
 
 # PYTHON PACKAGES
 deps: build/deps.stamp
@@ -28,6 +29,25 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) "$${HOME:-/tmp}/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@
+
+# DRAWN ARRAY
+# One Magic run writes the unit and the array; device sizes come from the pixel's netlist.
+LAYOUTS := build/layout/pixel.gds build/layout/pixel_array.gds
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/pixel_array.tcl build/netlist/pixel.spice
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pixel_array.tcl </dev/null >build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	@grep -h '^pixel' build/layout/magic.log
+	@test -s build/layout/pixel.gds && test -s build/layout/pixel_array.gds
+
+# layout pictures for the documents
+pictures: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/pixel.gds -rd png=doc/pixel_layout.png -rd size=700
+	klayout -zz -r layout/plot.py -rd gds=build/layout/pixel_array.gds -rd png=doc/pixel_array_layout.png -rd size=1400
 
 # READOUT FOR CO-SIMULATION
 rtl: build/rtl/readout.vvp build/rtl/readout_clock.vvp

@@ -22,7 +22,7 @@ Xpd pd 0 photodiode iph=20n
 Xdut vdd_pixel 0 vref nbias pbias pd rst req pixel
 * req drives the readout's input buffer over the line's longest req wire.
 Xload req_in req vdd 0 sg13g2_buf_1
-Xw req 0 cparasitic C=42f
+Xw req 0 cparasitic C=21f
 
 * PIXEL STARTING BELOW VREF
 * A wide NMOS stands in for a photocurrent far stronger than the reset switch: it holds pd_low
@@ -35,7 +35,7 @@ Vrst_low rst_low_drive 0 pwl(0 0 1u {vdd})
 Xrst_low rst_low rst_low_drive vdd 0 sg13g2_inv_1
 Xlow vdd 0 vref nbias pbias pd_low rst_low req_low pixel
 Xload_low req_low_in req_low vdd 0 sg13g2_buf_1
-Xw_low req_low 0 cparasitic C=42f
+Xw_low req_low 0 cparasitic C=21f
 
 * chgtol = 1e-17 keeps ngspice going through pixel firings with the kit's MOS model.
 .option chgtol=1e-17

@@ -22,12 +22,12 @@ C {lab_pin.sym} 680 -1400 0 0 {name=l4 lab=gate}
 C {lab_pin.sym} 720 -1430 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 720 -1400 0 1 {name=l6 lab=vdd}
 T {W/L 4: reset tau 20 ns at ss_cold (0.3 V overdrive); 3.3 pA off at ff, 70 C} 760 -1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -600 0 0 {name=MT l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -600 0 0 {name=MT l=4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -630 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 180 -600 0 0 {name=l8 lab=nbias}
 C {lab_pin.sym} 220 -570 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 220 -600 0 1 {name=l10 lab=vss}
-T {tail: one nbias unit, 100 nA} 260 -660 0 0 0.2 0.2 {}
+T {tail: three nbias units, 300 nA; the extracted OTA output needs the slew} 260 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -800 0 0 {name=M1 l=1.5u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -830 0 1 {name=l11 lab=mirror}
 C {lab_pin.sym} 180 -800 0 0 {name=l12 lab=pd}
@@ -235,19 +235,19 @@ T {logic size} 440 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 860 0 0 {name=C2 model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 830 0 1 {name=l147 lab=delay}
 C {lab_pin.sym} 700 890 0 1 {name=l148 lab=vss}
-T {27 fF: t_os 156 ns at ff_hot, 197 ns at ss_cold} 760 800 0 0 0.2 0.2 {}
+T {27 fF, about 33 fF with its wiring: t_os 185 ns at ff_hot after extraction} 760 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 700 0 0 {name=MK1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 730 0 1 {name=l149 lab=late}
 C {lab_pin.sym} 1080 700 0 0 {name=l150 lab=delay}
 C {lab_pin.sym} 1120 670 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 1120 700 0 1 {name=l152 lab=vdd}
 T {ends the ramp one VSG below vdd: t_os spreads 1.3x over the corners, 1.7x with an inverter at vdd/2} 1160 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 900 0 0 {name=MK2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 900 0 0 {name=MK2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 870 0 1 {name=l153 lab=late}
 C {lab_pin.sym} 1080 900 0 0 {name=l154 lab=nbias}
 C {lab_pin.sym} 1120 930 0 1 {name=l155 lab=sense}
 C {lab_pin.sym} 1120 900 0 1 {name=l156 lab=vss}
-T {half nbias unit, drawn only during the pulse} 1160 840 0 0 0.2 0.2 {}
+T {one nbias unit, drawn only during the pulse; pulls the extracted late node down in 40 ns} 1160 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1060 0 0 {name=MK3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 1030 0 1 {name=l157 lab=sense}
 C {lab_pin.sym} 1080 1060 0 0 {name=l158 lab=pulse}
