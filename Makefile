@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all deps netlist rtl test line signoff clean
+.PHONY: all deps netlist rtl test line signoff array-known clean
 
 all: deps netlist rtl
 
@@ -51,6 +51,22 @@ line: all
 
 signoff: all
 	signoff run signoff/sunline.toml -j $(JOBS)
+
+# KNOWN ANSWER OF THE ARRAY BENCH
+# 5.5 fF on pd4 is 0.5 % of a pd node at tt, so the spread must grow by about 0.5 %. The
+# capacitor goes into a copy of the deck under build/, which a copy of the configuration names.
+# The copy's row fails by design, so the exit status of its run is left to array_known.py.
+KNOWN := build/array_known
+
+array-known: netlist
+	rm -rf $(KNOWN) && mkdir -p $(KNOWN)
+	sed '/^\.end$$/i Cknown pd4 0 5.5f' benches/array.sp > $(KNOWN)/array.sp
+	grep -q '^Cknown pd4' $(KNOWN)/array.sp
+	sed 's|"benches/array.sp"|"$(KNOWN)/array.sp"|' signoff/pixel_array.toml > $(KNOWN)/pixel_array_known.toml
+	grep -q '"$(KNOWN)/array.sp"' $(KNOWN)/pixel_array_known.toml
+	signoff sim signoff/pixel_array.toml array --corner tt --out $(KNOWN)/plain
+	-signoff sim $(KNOWN)/pixel_array_known.toml array --corner tt --out $(KNOWN)/known
+	$(PYTHON) benches/array_known.py $(KNOWN)/plain/spec/array/tt/post.log $(KNOWN)/known/spec/array/tt/post.log
 
 clean:
 	rm -rf build

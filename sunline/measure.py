@@ -2,6 +2,7 @@
 
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -121,11 +122,54 @@ def sigma_pct(values):
     return 100 * float(values.std(ddof=1) / abs(mean))
 
 
+def spread_pct(values):
+    """Range over the mean, (max - min) / mean, in percent."""
+    values = np.asarray(values, float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("a spread needs two or more finite values")
+    mean = values.mean()
+    if mean <= 0:
+        raise MeasureError("a spread of rates needs a positive mean")
+    return 100 * float((values.max() - values.min()) / mean)
+
+
+def smallest_gap(times):
+    """Shortest interval between any two of the given times, in any order."""
+    times = np.sort(np.asarray(times, float))
+    if times.size < 2 or not np.all(np.isfinite(times)):
+        raise MeasureError("a gap needs two or more finite times")
+    return float(np.min(np.diff(times)))
+
+
 def format_figure(name, value):
     """A line that the sign-off reads as a figure."""
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not a finite number")
     return f"{name} = {value:.6g}"
+
+
+def read_figures(path):
+    """Figures printed as "name = number" lines, one each, as a post script writes them."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"no log {path}: {error.strerror}") from None
+    figures = {}
+    for line in lines:
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} = {word} is not a number") from None
+        if name in figures:
+            raise MeasureError(f"{path} prints {name} twice")
+        figures[name] = value
+    if not figures:
+        raise MeasureError(f"{path} holds no figure")
+    return figures
 
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from sunline.measure import (MeasureError, leakage_current, mean_between, linearity_error_pct, rate, read_columns, rising_edges,
-                             sigma_pct, spice_number, straight_line_fit, worst_relative_error_pct)
+                             read_figures, sigma_pct, smallest_gap, spice_number, spread_pct, straight_line_fit, worst_relative_error_pct)
 
 
 def pulse_train(frequency, width, start, stop, step=1e-9, high=1.2):
@@ -103,6 +103,42 @@ def test_sigma_refuses_one_value():
         sigma_pct([1.0])
 
 
+def test_spread_of_known_values():
+    assert spread_pct([100, 101, 99.5, 100.5]) == pytest.approx(100 * 1.5 / 100.25, rel=1e-9)
+
+
+@pytest.mark.parametrize("place", [0, 3, 7])
+def test_spread_of_one_pixel_off_by_half_a_percent(place):
+    rates = np.full(8, 2300.0)
+    rates[place] *= 0.995
+    assert spread_pct(rates) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_spread_in_either_order():
+    assert spread_pct([99.0, 100.0, 102.0]) == pytest.approx(spread_pct([102.0, 100.0, 99.0]))
+    assert spread_pct([102.0, 99.0, 100.0]) == pytest.approx(100 * 3 / (301 / 3), rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [[1.0], [], [1.0, float("nan")], [1.0, -1.0], [0.0, 0.0]])
+def test_spread_refuses_bad_rates(values):
+    with pytest.raises(MeasureError):
+        spread_pct(values)
+
+
+def test_smallest_gap_of_unsorted_times():
+    assert smallest_gap([40e-6, 10e-6, 100e-6, 37e-6]) == pytest.approx(3e-6)
+
+
+def test_smallest_gap_of_a_common_firing_is_zero():
+    assert smallest_gap([10e-6, 20e-6, 10e-6]) == 0
+
+
+@pytest.mark.parametrize("times", [[1e-6], [], [1e-6, float("inf")]])
+def test_smallest_gap_refuses_bad_times(times):
+    with pytest.raises(MeasureError):
+        smallest_gap(times)
+
+
 # LEAKAGE
 
 @pytest.mark.parametrize("leak", [5e-12, -5e-12])
@@ -142,6 +178,25 @@ def test_read_columns_refuses_garbled_files(tmp_path, text):
 def test_read_columns_refuses_a_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         read_columns(tmp_path / "none.txt", ["a"])
+
+
+def test_read_figures(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("gap_us = 29.99\nrate0_hz = 2247.1\nspread_pct = 0.000219964\n")
+    assert read_figures(path) == {"gap_us": 29.99, "rate0_hz": 2247.1, "spread_pct": 0.000219964}
+
+
+@pytest.mark.parametrize("text", ["", "spread_pct = fast\n", "spread_pct = 0.1\nspread_pct = 0.2\n", "Traceback (most recent call last):\n"])
+def test_read_figures_refuses_garbled_logs(tmp_path, text):
+    path = tmp_path / "post.log"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_figures(path)
+
+
+def test_read_figures_refuses_a_missing_log(tmp_path):
+    with pytest.raises(MeasureError):
+        read_figures(tmp_path / "none.log")
 
 
 def test_spice_numbers():

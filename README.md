@@ -70,6 +70,35 @@ MOS model needs time steps of at most 100 ns around every firing, and pixels tha
 together need a tight truncation tolerance (see `doc/failures.md`): in that run tfns took 10 to
 12 minutes a corner, linearity 15, and each mismatch sample 7 to 8.
 
+## Pixel array
+
+The eight pixels and their end dummies form `pixel_array` (`spice/pixel_array.spice`), which is
+to be drawn as one unit array in Magic. It has a configuration of its own,
+`signoff/pixel_array.toml`, of kind analog, which lists `pixel` and `pixel_array` for DRC, LVS
+and C-only extraction and holds one row on the array alone. No layout exists yet, so that row
+stands in `signoff/pending` and is held to its limit on the schematic.
+
+The row is the systematic rate spread of the array, (max - min) / mean of the eight rates at
+1 nA with no mismatch (`array.spread_pct`, at most 0.3 %). The bench (`benches/array.sp`) feeds
+the array from bench currents into diodes of the reference's output sizes, with vref behind 1 kOhm
+and the line's estimated wire loads. The pixels leave reset 30 us apart, so that no two of them
+fire within one integration step, and each rate is taken over one whole period after the first
+spike.
+
+| Corner | spread_pct | Rate at 1 nA | Run time |
+|---|---|---|---|
+| tt | 0.00022 % | 2247 Hz | 8.8 min |
+| ss_cold | 0.00026 % | 2064 Hz | 8.0 min |
+| ff_hot | 0.00044 % | 2460 Hz | 8.1 min |
+
+These figures come from `signoff sim signoff/pixel_array.toml array --corner CORNER` on the
+schematic, run outside CI with the three corners side by side on a shared 8-core machine.
+
+`make array-known` checks that the bench resolves the row. It adds 5.5 fF (0.5 % of the pd
+capacitance at tt) to pd4 in a copy of the deck under `build/`, runs both decks at tt and fails
+unless the spread grows by 0.4 to 0.6 %. In its run the spread went from 0.0002 % to 0.4915 %,
+and pixel 4 alone slowed (2236.0 Hz against 2247.1 Hz).
+
 ## Tools and set-up
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPICE and
@@ -85,7 +114,9 @@ make line    # netlists, readout and packages, then the whole line in TFnS at th
 make test    # the measurement code's tests
 ```
 
-`make signoff` runs every bench at every corner, as CI does, and `.ci/run` is the whole CI job.
+`make signoff` runs every bench of `signoff/sunline.toml` at every corner, and `.ci/run` is the
+whole CI job, which signs off every configuration in `signoff/`. `make array-known` is the
+array bench's known-answer run (about 14 minutes).
 
 ## Layout of the repository
 
@@ -97,5 +128,5 @@ make test    # the measurement code's tests
 | `benches/` | ngspice benches, their post scripts and the co-simulation wrapper |
 | `sunline/` | measurement code (rates, linearity fit, spread, readout events) |
 | `tests/` | pytest tests of the measurement code on signals with known answers |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review table and failure log |
