@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all deps netlist rtl layout pictures test line signoff crossings array-known clean
+.PHONY: all deps netlist rtl layout pictures test line signoff crossings array-known linearity-array clean
 
 all: deps netlist rtl layout
 
@@ -92,7 +92,7 @@ crossings: all
 # The copy's row fails by design, so the exit status of its run is left to array_known.py.
 KNOWN := build/array_known
 
-array-known: netlist
+array-known: netlist layout
 	rm -rf $(KNOWN) && mkdir -p $(KNOWN)
 	sed '/^\.end$$/i Cknown pd4 0 5.5f' benches/array.sp > $(KNOWN)/array.sp
 	grep -q '^Cknown pd4' $(KNOWN)/array.sp
@@ -101,6 +101,18 @@ array-known: netlist
 	signoff sim signoff/pixel_array.toml array --corner tt --out $(KNOWN)/plain
 	-signoff sim $(KNOWN)/pixel_array_known.toml array --corner tt --out $(KNOWN)/known
 	$(PYTHON) benches/array_known.py $(KNOWN)/plain/spec/array/tt/post.log $(KNOWN)/known/spec/array/tt/post.log
+
+# LINEARITY OF THE WHOLE ARRAY
+# All eight extracted pixels at once, with three whole periods at 50 pA, at tt: a record of
+# about three hours outside CI. A miss of a row still belongs in the record.
+LINEARITY_ARRAY := build/signoff/linearity_array
+
+linearity-array: all
+	rm -rf $(LINEARITY_ARRAY)
+	status=0; signoff sim benches/records.toml linearity_array --corner tt --out $(LINEARITY_ARRAY) || status=$$?; \
+	test $$status -le 1
+	$(PYTHON) benches/record_report.py $(LINEARITY_ARRAY) linearity_array tt --command "make linearity-array" \
+		--title "Linearity of the whole extracted array" -o doc/linearity_array.md
 
 clean:
 	rm -rf build

@@ -92,3 +92,38 @@ firings in the three bad samples (sigma 0.74, 0.86 and 0.77 %), at 1.5 times the
 uniform and tfns benches, where pixels fire close together, run with trtol = 1, and the uniform
 bench starts each pixel at 20 nA for 18 us so that its run is 640 us instead of 1 ms (the same
 sample gave the same sigma, 0.86 %, in 290 s instead of 510 s).
+
+## Extracted wiring slowed the comparator and the one-shot
+
+The first layout ran every net that leaves its device row up a Metal4 spine at the right of the
+unit. It passed DRC and LVS, but its extraction put 41 fF on the OTA output (out), 56 fF on the
+second stage's output (trip) and 52 fF on the one-shot's detector node (late), all nodes driven
+by tens of nA. The pixel bench on that extraction gave a dead time of 1776 ns at ff_hot against
+the 500 ns row (a run made while designing, outside CI).
+
+The second layout gives out, mirror, trip, late and delay local spines that pass between the
+gates of the rows they cross, and puts the comparator's loads and the delay source in the row
+above the pair. That cut out to 6.3 fF, trip to 6.6 fF, late to 5.1 fF and delay to 7.6 fF, and
+the dead time to 544 ns at ff_hot and 843 ns at ss_cold. Runs on copies of the extracted
+netlist with the wiring capacitance of one net removed at a time (outside CI) showed that the 6
+fF on out cost 115 ns of comparator delay at tt, trip's 68 ns, and late and delay together 84 ns
+of one-shot time. The circuit had no margin for any wiring on those nodes.
+
+Fix: the OTA's tail is three nbias units (300 nA instead of 100 nA), and the detector's sink
+MK2 one unit (100 nA instead of 50 nA). The slot order of each channel puts out, late and delay
+nearest the row they cross. After the change the extracted pixel bench gave dead times of 274,
+338 and 414 ns at ff_hot, tt and ss_cold, and req widths of 186, 212 and 253 ns; at the
+crossings the req width was 152 ns at ff and 1.08 V and the dead time 342 ns at ff 70 C with
+passives wcs (design-time runs). The line draws about 0.3 uA more a pixel. A tail cut in length
+to keep the row short (W/L 1.2/1.6) gave only 1.8 times the current at ss_cold, because the
+nbias units are 4 um long, so the tail is one 3 um wide device of unit length.
+
+## Gate leakage grew with the tail current
+
+The leakage bench at ff_hot rose from 2.9 pA to 6.9 pA on the schematic once the tail carried
+300 nA (design-time runs). With pd near vdd the input device M1 carries the whole tail current,
+and its gate-to-channel tunnelling grows with the inversion charge under the gate, which in weak
+inversion is proportional to the drain current. The row's limit is 10 pA, so it is met, but the
+3 pA share of the architecture's leakage budget for the input device is exceeded. A shorter
+input pair at the same area (W/L 3.75/1.0 instead of 2.5/1.5) would hold the offset and cut the
+inversion charge by 0.44; it was not tried.
