@@ -121,3 +121,69 @@ The last column says what covers each case now, and what is still pending, with 
        compare or sample, and a change during a global reset restarts its count.
      - Implemented in the readout RTL. The logic bench case (pin changes on every phase of the
        reset window) and the flow's crossing check are pending.
+
+Review of the drawing and model plan
+------------------------------------
+
+Before the core was drawn, the plan for the layout, the extracted benches, the model and the CPU
+budget was read again by a reviewer with no part in it, against the netlists as built, the
+measured rows, the failure log and the sign-off configuration. Each case changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Once a cell has a layout key, the sign-off simulates its extraction and never its
+       schematic. A planted fault patched into the pixel schematic alone changes nothing that
+       is simulated, so it is never caught.
+     - high
+     - The layout script reads every device size from the netlisted pixel schematic, so one
+       slip in the schematic reaches both views and the fault's build remakes both. The pixel
+       fault draws and netlists the one-shot's delay capacitor at twice its side. After
+       extraction most of t_os is the comparator's recovery and the late detector, so even the
+       smallest legal capacitor leaves req near 120 ns at ff_hot and no smaller capacitor is a
+       sure catch for the req-width row; the larger one is caught by the dead-time row. The
+       second circuit fault sits in the timer, which stays schematic.
+     - faults check: delay_cap_doubled (row pixel_dead_time) and timer_short_chain (row
+       timeout) in the line's configuration, switch_gate_on_pulse (LVS) in the array's.
+   * - D2
+     - A model whose parameters come from the same 20 nA firing that it is judged on adds back
+       up to the measured period, so its error reads about zero whatever the circuit does.
+     - high
+     - Parameters from block runs that hold no judged period: charge at pd across the swing,
+       voltage ramps for the comparator delay, the one-shot triggered directly, the leakage;
+       the model is judged on photocurrent runs at 1 nA and 20 nA.
+     - Pending with the model (row model); the pixel fault must move its t_os.
+   * - D3
+     - Linearity on the whole extracted array takes 47 to 75 min a corner for one period at
+       50 pA, and three periods 3 to 5 h.
+     - high
+     - The unit pixel is drawn and listed as its own cell, and the one-pixel benches (pixel,
+       linearity) run on its extraction, each current started near its threshold. Three
+       periods of the whole extracted array are a record outside CI.
+     - linearity row on the extracted unit at every corner; ``make linearity-array`` and its
+       record in ``doc/linearity_array.md``.
+   * - D4
+     - The array's spread row compares identical pixels that leave reset together and fire
+       within 1 us, inside the integrator's error window, so neither a good layout's 0.05 %
+       nor a dummy slip can be resolved.
+     - medium
+     - Releases 30 us apart, and a known-answer run with 0.5 % of the bench capacitance on one
+       pd. The layout fault is a connectivity slip that LVS catches.
+     - row array_spread of ``signoff/pixel_array.toml``; ``make array-known``; fault
+       switch_gate_on_pulse.
+   * - D5
+     - Extraction, the model's block runs, the array's configuration and faults that rerun
+       rows at every corner add up to 50 to 70 min on 8 cores, against the specification's aim
+       of 30 min.
+     - medium
+     - Each bench's ``minutes`` from its measured extracted run; simulated time cut, never
+       coverage; faults aimed at the shortest bench that catches them; long records as make
+       targets.
+     - CI wall time in the README; bench minutes in the sign-off configurations.
