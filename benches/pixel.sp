@@ -1,4 +1,4 @@
-sunline pixel: integration slope, comparator delay, one-shot, dead time and a start below vref
+sunline pixel: integration slope, comparator delay at three slopes, one-shot, dead time and a start below vref
 
 .include spice/photodiode.spice
 
@@ -37,10 +37,33 @@ Xlow vdd 0 vref nbias pbias pd_low rst_low req_low pixel
 Xload_low req_low_in req_low vdd 0 sg13g2_buf_1
 Xw_low req_low 0 cparasitic C=42f
 
+* PIXELS ON SLOW RAMPS
+* The comparator's delay at 1 nA and 0.2 nA, for the error budget. Each photodiode runs at 20 nA
+* until pd is a few mV above vref and then at the low current, so that the slow ramp reaches
+* vref within the run at every corner whatever the pd capacitance.
+* These two pixels have a reference and a vref of their own: on the first pixel's bias lines
+* they lengthened its t_os by 9 ns.
+Vvref_ramp vref_ramp_source 0 pwl(0 0 1u {vdd - 0.4})
+Rvref_ramp vref_ramp_source vref_ramp 1k
+Cvref_ramp vref_ramp 0 20p
+Xref_ramp vdd 0 nbias_ramp pbias_ramp ibias_ramp reference
+Vibias_ramp vdd ibias_ramp 0
+Xpd_mid pd_mid 0 photodiode iph=0
+Bmid pd_mid 0 I = 1n + 19n * 0.5 * (1 + tanh((v(pd_mid) - v(vref_ramp) - 8m) / 0.3m))
+Xmid vdd 0 vref_ramp nbias_ramp pbias_ramp pd_mid rst req_mid pixel
+Xload_mid req_mid_in req_mid vdd 0 sg13g2_buf_1
+Xw_mid req_mid 0 cparasitic C=42f
+Xpd_dim pd_dim 0 photodiode iph=0
+Bdim pd_dim 0 I = 0.2n + 19.8n * 0.5 * (1 + tanh((v(pd_dim) - v(vref_ramp) - 4m) / 0.3m))
+Xdim vdd 0 vref_ramp nbias_ramp pbias_ramp pd_dim rst req_dim pixel
+Xload_dim req_dim_in req_dim vdd 0 sg13g2_buf_1
+Xw_dim req_dim 0 cparasitic C=42f
+
 * chgtol = 1e-17 keeps ngspice going through pixel firings with the kit's MOS model.
 .option chgtol=1e-17
 
 .save v(pd) v(req) v(rst) v(vdd_pixel) v(vref) v(xdut.gate) i(Vpixel) v(pd_low) v(req_low)
+.save v(pd_mid) v(req_mid) v(pd_dim) v(req_dim) v(vref_ramp)
 
 * With the kit's gate-tunnelling current, Newton iterations at a firing fail (timestep too small)
 * at the default charge tolerance or after long steps. The tight tolerance and the 10 ns step
@@ -62,6 +85,10 @@ let dead_ns = 1e4
 let reset_mv = 1e3
 let low_start_fires = 0
 let idd_na = 1e4
+let tcmp_mid_ns = 1e5
+let slope_mid_vms = 0
+let tcmp_dim_ns = 1e5
+let slope_dim_vms = 0
 
 * FIRST AND SECOND FIRING
 * The gate of the reset switch rises at the release, falls at each firing and rises after it.
@@ -125,6 +152,36 @@ if t_low_end gt 8u
   end
 end
 
+* SLOW RAMPS
+* The comparator trips a little above vref on a slow ramp, and the reset switch's gate then
+* kicks pd down through vref, so the crossing is taken from the ramp line before req (from 4 us
+* to 1 us before it at 1 nA, from 6 us to 1 us at 0.2 nA). A delay below zero means a trip point
+* above vref.
+let t_mid_req = 0
+meas tran t_mid_req when v(req_mid)=$&half rise=1
+if t_mid_req gt 10u
+  let t_mid_a = t_mid_req - 4u
+  let t_mid_b = t_mid_req - 1u
+  meas tran v_mid_a find v(pd_mid) at=$&t_mid_a
+  meas tran v_mid_b find v(pd_mid) at=$&t_mid_b
+  meas tran vref_mid find v(vref_ramp) at=$&t_mid_b
+  let slope_mid = (v_mid_a - v_mid_b) / 3u
+  let tcmp_mid_ns = (t_mid_req - t_mid_b - (v_mid_b - vref_mid) / slope_mid) * 1e9
+  let slope_mid_vms = slope_mid * 1e-3
+end
+let t_dim_req = 0
+meas tran t_dim_req when v(req_dim)=$&half rise=1
+if t_dim_req gt 10u
+  let t_dim_a = t_dim_req - 6u
+  let t_dim_b = t_dim_req - 1u
+  meas tran v_dim_a find v(pd_dim) at=$&t_dim_a
+  meas tran v_dim_b find v(pd_dim) at=$&t_dim_b
+  meas tran vref_dim find v(vref_ramp) at=$&t_dim_b
+  let slope_dim = (v_dim_a - v_dim_b) / 5u
+  let tcmp_dim_ns = (t_dim_req - t_dim_b - (v_dim_b - vref_dim) / slope_dim) * 1e9
+  let slope_dim_vms = slope_dim * 1e-3
+end
+
 echo "cpd_ff = $&cpd_ff"
 echo "tcmp_ns = $&tcmp_ns"
 echo "tos_ns = $&tos_ns"
@@ -133,6 +190,10 @@ echo "dead_ns = $&dead_ns"
 echo "reset_mv = $&reset_mv"
 echo "low_start_fires = $&low_start_fires"
 echo "idd_na = $&idd_na"
+echo "tcmp_mid_ns = $&tcmp_mid_ns"
+echo "slope_mid_vms = $&slope_mid_vms"
+echo "tcmp_dim_ns = $&tcmp_dim_ns"
+echo "slope_dim_vms = $&slope_dim_vms"
 .endc
 
 .end
