@@ -54,3 +54,9 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# ERROR BUDGET
+# doc/error_budget.md from the last sign-off run in build/signoff/sunline
+.PHONY: budget
+budget: deps build/netlist/pixel.spice
+	$(PYTHON) -m sunline.budget
