@@ -798,7 +798,7 @@ def explanations(budget, found):
     linearity = [item for item in found if item.what == "linearity.error_pct"]
     paragraphs.append("The budget reads the linearity error " + ", ".join(
         f"{item.budget - item.bench:+.3f} points ({100 * (item.budget / item.bench - 1):+.0f} %) against the bench at {item.corner}"
-        for item in linearity) + ".")
+        for item in linearity) + ". " + rate_agreement(budget))
     if not apart:
         paragraphs.append("Every figure agrees with its bench within a third of the bench's figure.")
     corners = {corner.name: corner for corner in budget.corners}
@@ -812,6 +812,17 @@ def explanations(budget, found):
         paragraphs.append(explain_sigma(budget, item))
     paragraphs.append(explain_low_current(budget))
     return paragraphs
+
+
+def rate_agreement(budget, lowest=0.5e-9):
+    """How close the model's rates come to the bench's where leakage is a small part of the photocurrent."""
+    worst = 0.0
+    for corner in budget.corners:
+        for current, measured, modelled in zip(corner.fit_currents, corner.bench_rates, corner.full_rates):
+            if current >= lowest:
+                worst = max(worst, abs(modelled / measured - 1))
+    return (f"From {format_current(lowest)} to 20 nA the model's rates stay within {100 * worst:.2f} % of the bench's at "
+            "every corner, so the difference in the worst residual comes from rate differences of that size.")
 
 
 def explain_low_current(budget):

@@ -205,7 +205,7 @@ A figure agrees when budget and bench differ by at most a third of the bench's f
 | ff_hot | residual at 20 nA | -1.179 % | -1.101 % | yes |
 | tt | mismatch.sigma_pct, mean of the samples | +0.807 % | +0.811 % | yes |
 
-The budget reads the linearity error +0.100 points (+9 %) against the bench at tt, +0.107 points (+9 %) against the bench at ss_cold, +0.078 points (+7 %) against the bench at ff_hot.
+The budget reads the linearity error +0.100 points (+9 %) against the bench at tt, +0.107 points (+9 %) against the bench at ss_cold, +0.078 points (+7 %) against the bench at ff_hot. From 500 pA to 20 nA the model's rates stay within 0.11 % of the bench's at every corner, so the difference in the worst residual comes from rate differences of that size.
 
 Every figure agrees with its bench within a third of the bench's figure.
 
