@@ -116,3 +116,9 @@ linearity-array: all
 
 clean:
 	rm -rf build
+
+# ERROR BUDGET
+# doc/error_budget.md from the last sign-off run in build/signoff/sunline
+.PHONY: budget
+budget: deps build/netlist/pixel.spice
+	$(PYTHON) -m sunline.budget
