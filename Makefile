@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all deps netlist rtl layout pictures test line signoff crossings array-known linearity-array clean
+.PHONY: all deps netlist rtl layout pictures test line signoff crossings array-known linearity-array schematic clean
 
 all: deps netlist rtl layout
 
@@ -101,6 +101,20 @@ array-known: netlist layout
 	signoff sim signoff/pixel_array.toml array --corner tt --out $(KNOWN)/plain
 	-signoff sim $(KNOWN)/pixel_array_known.toml array --corner tt --out $(KNOWN)/known
 	$(PYTHON) benches/array_known.py $(KNOWN)/plain/spec/array/tt/post.log $(KNOWN)/known/spec/array/tt/post.log
+
+# SCHEMATIC FIGURES
+# The specification's benches on the schematic netlists, outside CI, for the documents that set
+# schematic and extracted figures side by side. Row misses belong in the record.
+SCHEMATIC_RUN := build/signoff/schematic
+
+schematic: all
+	rm -rf $(SCHEMATIC_RUN)
+	status=0; signoff sim signoff/sunline.toml tfns linearity leakage pixel timeout settling startup \
+		--corner tt,ss_cold,ff_hot --schematic -j $(JOBS) --out $(SCHEMATIC_RUN)/corners || status=$$?; \
+	test $$status -le 1
+	status=0; signoff sim signoff/sunline.toml mismatch power --corner tt --schematic -j $(JOBS) \
+		--out $(SCHEMATIC_RUN)/typical || status=$$?; \
+	test $$status -le 1
 
 # LINEARITY OF THE WHOLE ARRAY
 # All eight extracted pixels at once, with three whole periods at 50 pA, at tt: a record of

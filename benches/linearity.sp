@@ -29,20 +29,22 @@ Xwire_req req 0 cparasitic C=30f
 .tran 100n 580u 0 100n
 
 * CURRENTS
-* Pixel i of the line sees 50 pA * 400^(i/7). Each run holds three whole periods, or twenty
-* where they are short, at the slowest corner.
+* Pixel i of the line sees 50 pA * 400^(i/7). The three lowest currents run one whole period at
+* the slowest corner: a run with three at every corner (doc/linearity_periods.md) gave the same
+* rates from the first period as from all three, within 0.01 %. The others hold three whole
+* periods, or twenty where they are short.
 .control
 alterparam iph_test = 50p
 reset
-tran 100n 36.1m 0 100n
+tran 100n 13.1m 0 100n
 wrdata req0.txt v(req)
 alterparam iph_test = 117.7p
 reset
-tran 100n 15.5m 0 100n
+tran 100n 5.7m 0 100n
 wrdata req1.txt v(req)
 alterparam iph_test = 277.0p
 reset
-tran 100n 6.7m 0 100n
+tran 100n 2.5m 0 100n
 wrdata req2.txt v(req)
 alterparam iph_test = 651.8p
 reset
