@@ -54,7 +54,7 @@ Xmid vdd 0 vref_ramp nbias_ramp pbias_ramp pd_mid rst req_mid pixel
 Xload_mid req_mid_in req_mid vdd 0 sg13g2_buf_1
 Xw_mid req_mid 0 cparasitic C=21f
 Xpd_dim pd_dim 0 photodiode iph=0
-Bdim pd_dim 0 I = 0.2n + 19.8n * 0.5 * (1 + tanh((v(pd_dim) - v(vref_ramp) - 4m) / 0.3m))
+Bdim pd_dim 0 I = 0.2n + 19.8n * 0.5 * (1 + tanh((v(pd_dim) - v(vref_ramp) - 7m) / 0.3m))
 Xdim vdd 0 vref_ramp nbias_ramp pbias_ramp pd_dim rst req_dim pixel
 Xload_dim req_dim_in req_dim vdd 0 sg13g2_buf_1
 Xw_dim req_dim 0 cparasitic C=21f
