@@ -1,11 +1,5 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pixel_array.tcl
-# Devices come from the kit's generators. Every pixel net is a horizontal Metal3 track in the
-# channel under its device row; sources and drains drop to it on Metal2, gates on Metal4. Nets
-# that leave a row climb a Metal4 spine at the right of the unit.
-
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-set schematic [expr {[info exists env(SCHEMATIC)] ? $env(SCHEMATIC) : "build/netlist/pixel.spice"}]
+set out build/layout
+set schematic build/netlist/pixel.spice
 file mkdir $out
 snap internal
 
@@ -97,7 +91,9 @@ proc rail {kind y} {
 }
 
 # CHANNELS
-# Each slot of a channel is one track; nets in one slot must not overlap along it.
+# Every net of a row is a horizontal Metal3 track in the channel under the row. Sources and
+# drains drop to it on Metal2, gates on Metal4, and a net that leaves its row climbs a Metal4
+# spine. Each slot of a channel is one track; nets in one slot must not overlap along it.
 proc channel {tier y slots} {
     global track
     foreach slot $slots {
