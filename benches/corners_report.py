@@ -64,6 +64,15 @@ def run_folder(where):
     return re.sub(r"[ =]", "_", where)
 
 
+def netlist_of(folder):
+    """Which cells the run simulated as extracted layout, read from the cells it was given."""
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise ReportError(f"{cells} is missing, so the run's netlists can't be told")
+    extracted = sorted(set(re.findall(r"(?m)^\* (\w+), extracted by Magic", cells.read_text())))
+    return f"extracted {' and '.join(extracted)}, the rest schematic" if extracted else "schematic"
+
+
 def collect(run, benches, corners, rows):
     """Figures of every bench at every corner, checked for completeness.
 
@@ -98,6 +107,9 @@ def collect(run, benches, corners, rows):
             if (folder / "post.log").is_file():
                 figures.update(read_figures(folder / "post.log"))
             results[bench, corner] = figures
+            row_values_netlist = netlist_of(folder)
+            for row in judged[bench]:
+                row_values[row["name"], corner] = dict(row_values[row["name"], corner], netlist=row_values_netlist)
         names = {name for corner in corners for name in results[bench, corner]}
         for corner in corners:
             missing = sorted(names - set(results[bench, corner]))

@@ -44,6 +44,7 @@ def project(tmp_path, logs, values):
     for corner, log in logs.items():
         (spec / "timeout" / corner).mkdir(parents=True)
         (spec / "timeout" / corner / "run.log").write_text(log)
+        (spec / "timeout" / corner / "cells.spice").write_text("* The cells of bench timeout\n.subckt timer vdd\n.ends\n")
     rows = "".join(f"timeout,{corner},{value},ms,schematic\n" for corner, value in values.items())
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + rows)
     return tmp_path
@@ -100,3 +101,15 @@ def test_a_bench_without_a_row_fails(tmp_path):
     root = project(tmp_path, {"tt": "period_ms = 0.96\n"}, {"tt": 0.96})
     with pytest.raises(report.ReportError, match="no row judges bench settling"):
         report.write("crossings.toml", "run", ["settling"], "make crossings", root)
+
+
+def test_the_netlist_column_names_extracted_cells(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "cells.spice").write_text("* pixel_array, extracted by Magic\n.subckt pixel_array vdd\n.ends\n* timer\n")
+    assert report.netlist_of(folder) == "extracted pixel_array, the rest schematic"
+    (folder / "cells.spice").write_text("* timer\n.subckt timer vdd\n.ends\n")
+    assert report.netlist_of(folder) == "schematic"
+    (folder / "cells.spice").unlink()
+    with pytest.raises(report.ReportError, match="cells.spice is missing"):
+        report.netlist_of(folder)

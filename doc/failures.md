@@ -127,3 +127,13 @@ inversion is proportional to the drain current. The row's limit is 10 pA, so it 
 3 pA share of the architecture's leakage budget for the input device is exceeded. A shorter
 input pair at the same area (W/L 3.75/1.0 instead of 2.5/1.5) would hold the offset and cut the
 inversion charge by 0.44; it was not tried.
+
+## Linearity on the schematic stopped at ss_cold
+
+With the tripled tail, the linearity bench on the schematic netlist (`make schematic`) stopped
+with "timestep too small" at ss_cold, at 232 us of the 651.8 pA run (node vref) and at 763 us of
+the 1.534 nA run (node xref.casc), so that corner gave no schematic figure. The same deck on the
+extracted unit ran through at all three corners, before and after the low currents were cut to
+one period (the later runs are unchanged). The extraction's wiring capacitance on the comparator
+nodes is the only difference, so the schematic record stays without a linearity figure at
+ss_cold. trtol = 1, which cured the common firings of the line benches, was not tried here.
