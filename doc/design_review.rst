@@ -62,7 +62,9 @@ The last column says what covers each case now, and what is still pending, with 
      - medium
      - Dead time t_os + t_cmp at most 0.5 us at 20 nA at every corner, OTA output load at most
        5 fF.
-     - pixel bench figure dead_ns (own row pixel_dead_time); linearity row.
+     - pixel bench figure dead_ns (own row pixel_dead_time) on the extracted unit; linearity
+       row. The extracted wiring broke this budget until the tail was tripled
+       (``doc/failures.md``).
    * - R7
      - An lv reset switch leaks 25 pA (tt) to 250 pA (ff) at 70 C against a 5 pA share, and the
        hv PMOS has only about 0.3 V of overdrive at ss_cold.
@@ -76,16 +78,18 @@ The last column says what covers each case now, and what is still pending, with 
      - medium
      - C is the whole pd capacitance, measured at each corner; the linearity run holds three
        whole periods at 50 pA at ss_cold.
-     - pixel bench figure cpd_ff; linearity bench (each current runs for three whole periods at
-       the slowest corner). The model row is pending.
+     - pixel bench figure cpd_ff; linearity bench, which holds one whole period at the three
+       lowest currents at the slowest corner since a run with three at every corner gave the
+       same rates (``doc/linearity_periods.md``), and three or more at the others. The model
+       row is pending.
    * - R9
      - The timer budget is multiplicative: R C spans -19 % to +22 % with the crossings, so a
        1 ms nominal left +7.9 % at ss_cold, and leakage on the 0.8 nA discharge node was not
        budgeted.
      - medium
      - Nominal 0.96 ms, C_t leakage at most 8 pA at 70 C, and a cascoded ratio mirror.
-     - timeout row at every corner. The timer's bench was also run at the crossings while it was
-       designed (0.78 to 1.16 ms); recording those runs with the others is pending.
+     - timeout row at every corner, and ``make crossings`` at the three crossings
+       (``doc/corners.md``, 0.78 to 1.16 ms).
    * - R10
      - hold did not stop the timer: with tmo_en and hold, time-out frames repeat every 1 ms
        during hold, and the first frame after release times out early.

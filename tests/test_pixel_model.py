@@ -270,3 +270,15 @@ def test_a_bench_dead_time_far_from_the_pixel_bench_is_named(tmp_path):
     assert bench_dead == pytest.approx(1014, abs=3)
     assert model_dead == pytest.approx(434, abs=5)
     assert "steps at most 100 ns" in text
+
+
+def test_the_run_names_the_cells_it_simulated_as_extracted(tmp_path):
+    for bench in ("pixel", "linearity", "leakage", "mismatch"):
+        (tmp_path / "spec" / bench / "tt").mkdir(parents=True)
+        (tmp_path / "spec" / bench / "tt" / "cells.spice").write_text("* reference\n.subckt reference vdd\n.ends\n")
+    assert budget.netlist_kind(tmp_path) == "schematic netlists"
+    (tmp_path / "spec" / "leakage" / "tt" / "cells.spice").write_text("* pixel_array, extracted by Magic\n")
+    assert budget.netlist_kind(tmp_path) == "extracted pixel_array, with the other cells on their schematic netlists"
+    (tmp_path / "spec" / "pixel" / "tt" / "cells.spice").unlink()
+    with pytest.raises(budget.BudgetError, match="no cells.spice"):
+        budget.netlist_kind(tmp_path)

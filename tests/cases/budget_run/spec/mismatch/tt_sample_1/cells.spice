@@ -1,0 +1,4 @@
+* The cells of bench mismatch
+* pixel_array, extracted by Magic
+.subckt pixel_array vdd
+.ends

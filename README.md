@@ -7,9 +7,10 @@ first, and the readout reports the first 2^n addresses or stops at an RC time-ou
 frames each pixel fires at f = Iph / (C (VDD - Vref)), with Vref a bench voltage 0.4 V below VDD
 and C the whole capacitance of its pd node (about 1.1 pF).
 
-This is the first cut: every analog block is transistors on the PDK, the readout is
-SystemVerilog co-simulated in ngspice, and the line works at the typical corner. Nothing is
-drawn yet.
+Every analog block is transistors on the PDK, and the readout is SystemVerilog co-simulated in
+ngspice. The pixel is drawn in Magic from the kit's device generators and stepped eight times
+into `pixel_array`, which is clean in DRC and LVS and is simulated from its C-only extraction.
+The current reference and the time-out timer stay schematic.
 
 ## Block diagram
 
@@ -17,7 +18,7 @@ drawn yet.
              vref (bench, VDD - 0.4 V)
                |
  pd[i] ---+----|------------------------------------------------+
-          |   pixel[i], i = 0..7                                 |
+          |   pixel[i], i = 0..7, drawn as pixel_array           |
           +--[C_int 1 pF cmim, to vdd]                           |
           +--[hv PMOS reset switch] <-- one-shot | rst[i]        |
           +--[5T OTA]--[starved inverter]--[latched one-shot]----+--> req[i]
@@ -32,112 +33,158 @@ drawn yet.
 
 | Block | View | Ports |
 |---|---|---|
-| `pixel` | xschem leaf | vdd vss vref nbias pbias pd rst req |
+| `pixel` | xschem leaf, drawn (`layout/pixel_array.tcl`) | vdd vss vref nbias pbias pd rst req |
+| `pixel_array` | SPICE (`spice/pixel_array.spice`), drawn | vdd vss vref nbias pbias pd0..7 rst0..7 req0..7 |
 | `reference` | xschem leaf | vdd vss nbias pbias ibias |
 | `timer` | xschem leaf | vdd vss nbias tstart tmo |
 | `line` | SPICE (`spice/line.spice`) | vdd vss vref pd0..7 rst0..7 req0..7 tstart tmo ibias |
 | `readout` | SystemVerilog (`rtl/readout.sv`) | clk rst_n req[7:0] tmo cnt_en tmo_en hold n_sel[1:0] tmo_sel[1:0] / rst[7:0] tstart ev_valid ev_addr[2:0] ev_frame ev_timeout |
 | photodiode | bench model (`spice/photodiode.spice`) | pd vss |
 
+## Layout
+
+`make layout` runs `layout/pixel_array.tcl` in Magic, which writes `build/layout/pixel.gds` and
+`build/layout/pixel_array.gds`. The script places every device with the kit's generators and
+takes its size from the netlisted pixel schematic, so a size changed in the schematic reaches the
+layout. The unit is 39.2 um by 42.4 um and the array, eight units between two dummies, 392 um by
+42.4 um.
+
+![unit pixel](doc/pixel_layout.png)
+
+The devices stand in five rows: the comparator's input pair with its tail, the loads and the
+one-shot's delay source, the trip node's sink stack, and the p and n halves of the one-shot
+logic. Each row has a channel of Metal3 tracks under it. The pair (M1, M2) and its loads (M3, M4)
+are split into fingers in ABBA order, one row above the other. C_int covers the upper rows with
+its bottom plate on vdd, and the delay capacitor sits under its corner. The comparator output,
+the trip node, the detector node and the delay node are slow nodes driven by tens of nA, so
+their nets climb short Metal4 spines between the gates of the rows they cross (out 4.7 fF,
+trip 5.6 fF, late 3.6 fF, delay 6.3 fF of wiring). The other nets that leave a row climb spines
+at the right of the unit. vdd, vss, vref, nbias and pbias run through every unit at the same
+place, so the units abut, and pd, rst and req have Metal4 pins on the array's lower edge.
+
+![pixel array](doc/pixel_array_layout.png)
+
+The dummy units at both ends hold C_int and the comparator's pair and loads at their places in
+the unit, with every terminal on its rail. `make pictures` draws both pictures with KLayout.
+
 ## Results
 
-All figures are from simulations of the schematic netlists (no layout exists yet), made by the
-CI run `.ci/run` of commit 72c0edf on a clean clone, on 2026-12-22. The model, logic and flow rows have no bench yet;
-`signoff/pending` lists them with every other open item.
+Extracted figures come from the CI run `.ci/run` of commit 524c6b8 on a clean clone with
+an empty HOME, on 2026-12-22. They simulate the extracted pixel array (line benches) or the
+extracted unit (pixel and linearity benches), with the reference and the timer schematic; the
+timeout, settling and startup rows are judged on the schematic, as specified. Schematic
+figures come from `make schematic` at commit b19335d, outside CI, with the same benches and
+circuit. The margin is the extracted figure's distance from its limit, as a share of the limit,
+at the worst corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| function_typ, function: TFnS errors (tfns) | 0 events | 0 | 0 | 0 | met |
-| linearity: worst deviation from the fitted line, 50 pA to 20 nA | 3 % | 1.13 | 1.18 | 1.10 | met |
-| pixel_sigma: rate sigma at 1 nA, mean of 12 samples at tt | 2 % | 0.81 | | | met |
-| leakage: dark-equivalent current at 70 C | 10 pA | 1.15 | 0.48 | 2.91 | met |
-| power: line power, all pixels at 1 nA | 8 uW | 2.07 | | | met |
-| timeout: time-out set to 1 ms | 0.7 to 1.3 ms | 0.96 | 1.16 | 0.78 | met |
-| settling: reference within 1 % after a 10 us ramp | 20 us | 5.62 | 5.72 | 5.32 | met |
-| startup: reference within 1 % after a 1 ms ramp | 20 us | 0 | 0 | 0 | met |
-| pixel req width (project's own) | at least 120 ns | 180 | 197 | 156 | met |
-| pixel dead time at 20 nA (project's own) | at most 500 ns | 400 | 461 | 339 | met |
-| pixel fires from a start below vref (project's own) | 1 | 1 | 1 | 1 | met |
+| Row | Limit | Schematic tt | ss_cold | ff_hot | Extracted tt | ss_cold | ff_hot | Margin | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| function_typ, function: TFnS errors (tfns) | 0 events | 0 | 0 | 0 | 0 | 0 | 0 | none | met |
+| linearity: worst deviation from the fitted line, 50 pA to 20 nA | 3 % | 0.89 | stopped | 0.95 | 1.20 | 1.27 | 1.25 | 58 % | met |
+| pixel_sigma: rate sigma at 1 nA, mean of 12 samples at tt | 2 % | 0.80 | | | 0.75 | | | 62 % | met |
+| leakage: dark-equivalent current at 70 C | 10 pA | 3.40 | 1.44 | 6.94 | 3.33 | 1.41 | 6.75 | 33 % | met |
+| power: line power, all pixels at 1 nA | 8 uW | 5.17 | | | 5.20 | | | 35 % | met |
+| timeout: time-out set to 1 ms (schematic in both) | 0.7 to 1.3 ms | 0.96 | 1.16 | 0.78 | 0.96 | 1.16 | 0.78 | 10.6 % | met |
+| settling: reference within 1 % after a 10 us ramp (schematic in both) | 20 us | 5.62 | 5.72 | 5.32 | 5.62 | 5.72 | 5.32 | 71 % | met |
+| startup: reference within 1 % after a 1 ms ramp (schematic in both) | 20 us | 0 | 0 | 0 | 0 | 0 | 0 | 100 % | met |
+| pixel req width (project's own) | at least 120 ns | 165 | 173 | 147 | 212 | 253 | 186 | 55 % | met |
+| pixel dead time at 20 nA (project's own) | at most 500 ns | 211 | 236 | 164 | 339 | 413 | 274 | 17 % | met |
+| pixel fires from a start below vref (project's own) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | none | met |
 
-The pixel bench also gives the pd capacitance (1.10 pF at tt, 1.20 pF at ss_cold, 1.00 pF at
-ff_hot) and the reset error (pd ends 2 to 7 mV above vdd). The time-out of the dark tfns frame
-(two timer periods) is 1.93 ms at tt, 2.33 ms at ss_cold and 1.57 ms at ff_hot.
+The model, logic and flow rows have no bench yet; `signoff/pending` lists them with every
+other open item. On the schematic, the linearity bench stopped with "timestep too small" at
+ss_cold, so that corner has no schematic figure (`doc/failures.md`).
 
-The twelve mismatch samples of the line gave rate sigmas from 0.48 to 1.15 %.
+The extracted pixel bench gives the pd capacitance (1.116 pF at tt, 1.219 pF at ss_cold, 1.013 pF
+at ff_hot), the comparator delay at 20 nA (88, 120 and 56 ns), the one-shot time (213, 253 and
+186 ns) and the reset error (pd ends 1.9 to 5.7 mV above vdd). The comparator trips 2.6 to 3.4
+mV above vref, so on the schematic its delay at 20 nA is under 25 ns; the extracted wiring on
+its output and trip nodes adds the rest. The time-out of the dark tfns frame (two timer
+periods) is 1.93 ms at tt, 2.33 ms at ss_cold and 1.57 ms at ff_hot. The twelve mismatch samples
+of the extracted line gave rate sigmas from 0.49 to 1.09 %.
 
-At the three crossings of the specification's ranges (`make crossings` at commit 7eb1564, outside
-CI) the pixel, timeout, settling and leakage rows are all met on the schematic netlists. The req
-width comes nearest its limit at ff with 1.08 V and 70 C, where the one-shot's t_os is shortest
-and req lasts 123 ns against the 120 ns minimum. The time-out spans 0.78 to 1.16 ms over all six
-corners.
+The extracted array's own configuration, `signoff/pixel_array.toml`, found no DRC error in the
+unit or the array and matched both to their schematics in LVS. Its row is the systematic rate
+spread of the eight extracted pixels at 1 nA, (max - min) / mean, with bench biases, no
+mismatch and resets released 30 us apart (`benches/array.sp`). It allows 0.3 %: as a sigma of
+eight pixels that is about 0.1 %, which adds under 0.01 % in root-sum-square to the random 0.8 %.
 
-The CI run took 23 minutes (1405 s) on 8 cores. The line benches are slow because the kit's
-MOS model needs time steps of at most 100 ns around every firing, and pixels that fire close
-together need a tight truncation tolerance (see `doc/failures.md`): in that run tfns took 10 to
-12 minutes a corner, linearity 15, and each mismatch sample 7 to 8.
+| Corner | array_spread | Rate at 1 nA |
+|---|---|---|
+| tt | 0.0071 % | 2229.5 Hz |
+| ss_cold | 0.0065 % | 2045.4 Hz |
+| ff_hot | 0.0076 % | 2445.8 Hz |
 
-## Pixel array
+`make array-known` adds 5.5 fF (0.5 % of the pd capacitance at tt) to pd4 in a copy of the deck
+and fails unless the spread grows by 0.4 to 0.6 %. On the extracted array at commit fb79136 the
+spread went from 0.0071 % to 0.4913 %, a shift of 0.484 %.
 
-The eight pixels and their end dummies form `pixel_array` (`spice/pixel_array.spice`), which is
-to be drawn as one unit array in Magic. It has a configuration of its own,
-`signoff/pixel_array.toml`, of kind analog, which lists `pixel` and `pixel_array` for DRC, LVS
-and C-only extraction and holds one row on the array alone. No layout exists yet, so that row
-stands in `signoff/pending` and is held to its limit on the schematic.
+The planted faults are caught in that CI run: the delay capacitor drawn and netlisted at twice
+its side (`tests/faults/delay_cap_doubled.patch`) by the dead-time row, the timer's threshold
+chain eight strips short by the timeout row, and a gate on the wrong track in the layout script
+by LVS of both drawn cells.
 
-The row is the systematic rate spread of the array, (max - min) / mean of the eight rates at
-1 nA with no mismatch (`array.spread_pct`, at most 0.3 %). The bench (`benches/array.sp`) feeds
-the array from bench currents into diodes of the reference's output sizes, with vref behind 1 kOhm
-and the line's estimated wire loads. The pixels leave reset 30 us apart, so that no two of them
-fire within one integration step, and each rate is taken over one whole period after the first
-spike.
+`make crossings` ran the pixel, timeout, settling and leakage benches at the three crossings of
+the specification's ranges at commit e822668 (`doc/corners.md`), on the extracted unit and
+array. Every row is met there. The req width comes nearest its limit at ff with 1.08 V and 70 C
+(152 ns, 26 % over 120 ns), and the dead time at ss_cold (413 ns, 17 % under 500 ns).
 
-| Corner | spread_pct | Rate at 1 nA | Run time |
-|---|---|---|---|
-| tt | 0.00022 % | 2247 Hz | 8.8 min |
-| ss_cold | 0.00026 % | 2064 Hz | 8.0 min |
-| ff_hot | 0.00044 % | 2460 Hz | 8.1 min |
+The linearity bench runs one whole period at the three lowest currents, because a run with three
+periods at every corner (`doc/linearity_periods.md`) gave the same rates from the first period
+within 0.01 %. `make linearity-array` runs all eight extracted pixels at once with three whole
+periods at 50 pA; its run, started at commit d3ae2cf on the same cells, had not finished when this was written, so
+it has no record yet.
 
-These figures come from `signoff sim signoff/pixel_array.toml array --corner CORNER` on the
-schematic, run outside CI with the three corners side by side on a shared 8-core machine.
+`doc/error_budget.md` shares the linearity error and the rate sigma among the pixel's error
+terms, from the CI run above (`make budget`).
 
-`make array-known` checks that the bench resolves the row. It adds 5.5 fF (0.5 % of the pd
-capacitance at tt) to pd4 in a copy of the deck under `build/`, runs both decks at tt and fails
-unless the spread grows by 0.4 to 0.6 %. In its run the spread went from 0.0002 % to 0.4915 %,
-and pixel 4 alone slowed (2236.0 Hz against 2247.1 Hz).
+The CI run took 38 minutes (2289 s) on 8 cores, while the `make linearity-array` record held one
+core for the whole run. The two configurations run side by side, and both had more runs than
+cores for most of it. The longest runs were tfns (20 to 23 min a corner), the linearity bench
+(15 min a corner), the mismatch samples (10 to 16 min each) and the array bench (15 min a
+corner). That is over the 30 minutes that CI aims at and under the 45 that it must not pass. The
+line benches are slow because the kit's MOS model needs time steps of at most 100 ns around
+every firing, and pixels that fire close together need a tight truncation tolerance
+(`doc/failures.md`). Each bench's `minutes` is set from this run.
 
 ## Tools and set-up
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPICE and
-d_cosim, Icarus Verilog 13, Python 3 with the packages in `requirements.txt`, and `signoff`, the
-sign-off command that judges every row of the specification. Only a `signoff run` whose last line
-is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is listed in
-`signoff/pending`.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, Magic, KLayout, ngspice 45 with
+XSPICE and d_cosim, Icarus Verilog 13, Python 3 with the packages in `requirements.txt`, and
+`signoff`, the sign-off command that judges every row of the specification. Only a `signoff run`
+whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is
+listed in `signoff/pending`.
 
 On a fresh machine these two commands do all the set-up:
 
 ```
-make line    # netlists, readout and packages, then the whole line in TFnS at the typical corner
+make line    # netlists, layout, readout and packages, then the whole line in TFnS at the typical corner
 make test    # the measurement code's tests
 ```
 
-`make crossings` runs the pixel, timeout, settling and leakage benches outside CI, at the three
-crossings that the specification's ranges allow (ff at 1.08 V and 70 C, ff at 70 C with passives
-wcs, ss at 0 C with passives bcs) and at the specification's own corners. The crossings are
-corners of `benches/crossings.toml`, which includes the sign-off configuration, so they never
-enter CI. The target writes every figure of those runs to `doc/corners.md`.
 `make signoff` runs every bench of `signoff/sunline.toml` at every corner, and `.ci/run` is the
-whole CI job, which signs off every configuration in `signoff/`. `make array-known` is the
-array bench's known-answer run (about 14 minutes).
+whole CI job, which signs off every configuration in `signoff/`. These targets run outside CI
+and record their figures:
+
+| Target | Run | Record |
+|---|---|---|
+| `make crossings` | pixel, timeout, settling and leakage at the six corners | `doc/corners.md` |
+| `make schematic` | the specification's benches on the schematic netlists | `build/signoff/schematic` |
+| `make array-known` | the array bench with 0.5 % more capacitance on one pd (about 22 min) | its last lines |
+| `make linearity-array` | the whole extracted array, three periods at 50 pA, tt (hours) | `doc/linearity_array.md` |
+| `make budget` | the error budget from the last sign-off run | `doc/error_budget.md` |
+| `make pictures` | the layout pictures | `doc/*.png` |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics and symbols; `make netlist` writes `build/netlist/` |
-| `spice/` | the line and the photodiode bench model |
+| `layout/` | the Magic script that draws the unit and the array, and the picture script |
+| `spice/` | the array, the line and the photodiode bench model |
 | `rtl/` | the readout |
-| `benches/` | ngspice benches, their post scripts, the co-simulation wrapper, the crossings and their report |
-| `sunline/` | measurement code (rates, linearity fit, spread, readout events) |
-| `tests/` | pytest tests of the measurement code on signals with known answers, and planted faults (`tests/faults/`) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, failure log and the record of corners and crossings |
+| `benches/` | ngspice benches, their post scripts, the co-simulation wrapper, the crossings, records and their reports |
+| `sunline/` | measurement code (rates, linearity fit, spread, readout events) and the pixel's error budget |
+| `tests/` | pytest tests of the measurement code and the budget on signals with known answers, test cases, and planted faults (`tests/faults/`) |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review table, failure log, error budget, records of corners, crossings and linearity, layout pictures |
