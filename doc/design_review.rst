@@ -150,9 +150,10 @@ measured rows, the failure log and the sign-off configuration. Each case changed
      - The layout script reads every device size from the netlisted pixel schematic, so one
        slip in the schematic reaches both views and the fault's build remakes both. The pixel
        fault draws and netlists the one-shot's delay capacitor at twice its side. After
-       extraction most of t_os is the comparator's recovery and the late detector, so even the
-       smallest legal capacitor leaves req near 120 ns at ff_hot and no smaller capacitor is a
-       sure catch for the req-width row; the larger one is caught by the dead-time row. The
+       extraction most of t_os is the comparator's recovery and the late detector: with the
+       capacitor at 1.2 um a side, req still lasted 120 ns at ff_hot (a design-time run on an
+       earlier extraction), so no smaller capacitor is a sure catch for the req-width row. The
+       larger one is caught by the dead-time row. The
        second circuit fault sits in the timer, which stays schematic.
      - faults check: delay_cap_doubled (row pixel_dead_time) and timer_short_chain (row
        timeout) in the line's configuration, switch_gate_on_pulse (LVS) in the array's.
