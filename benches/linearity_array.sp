@@ -63,7 +63,22 @@ Xin_tmo tmo_in tmo vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
+
+* CHECKPOINTS
+* The run takes hours, so req.txt is rewritten every 5 ms of simulated time: a run cut short
+* still leaves the edges it reached.
+let checkpoint = 5m
+stop when time > 5m
 run
+while checkpoint < 28m
+  wrdata req.txt v(req0) v(req1) v(req2) v(req3) v(req4) v(req5) v(req6) v(req7)
+  let checkpoint = checkpoint + 5m
+  delete all
+  stop when time > $&checkpoint
+  resume
+end
+delete all
+resume
 wrdata req.txt v(req0) v(req1) v(req2) v(req3) v(req4) v(req5) v(req6) v(req7)
 .endc
 
