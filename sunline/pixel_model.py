@@ -44,6 +44,7 @@ class PixelParameters:
     swing: float = 0.4              # vdd - vref, V
     vdd: float = 1.2                # V
     reset_error: float = 0.0        # pd's start below vdd after a reset, V
+    reset_resistance: float = 0.0   # rise of the reset error with photocurrent, V/A
     trip_offset: float = 0.0        # comparator's static trip point below vref, V
     offset: float = 0.0             # random comparator offset of one pixel, same sense, V
     one_shot: float = 0.0           # t_os, s
@@ -149,11 +150,18 @@ def period(current, p):
     return integration_time(current, p) + dead_time(trip_slope(current, p), p)
 
 
+def at_current(current, p):
+    """p with the reset error that the photocurrent adds through the switch's resistance."""
+    if p.reset_resistance == 0:
+        return p
+    return replace(p, reset_error=p.reset_error + p.reset_resistance * current, reset_resistance=0.0)
+
+
 def rate(current, p):
     """f = 1 / (C (dV + errors) / (I + I_leak) + t_d)."""
     if current <= 0:
         raise MeasureError("a rate needs a positive photocurrent")
-    return 1 / period(current, p)
+    return 1 / period(current, at_current(current, p))
 
 
 def rates(currents, p):
