@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all deps netlist rtl layout pictures test line signoff crossings array-known linearity-array schematic clean
+.PHONY: all deps netlist rtl layout pictures test logic line signoff crossings array-known linearity-array schematic clean
 
 all: deps netlist rtl layout
 
@@ -60,6 +60,22 @@ build/rtl/readout.vvp: rtl/readout.sv
 build/rtl/readout_clock.vvp: rtl/readout.sv benches/readout_clock.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# READOUT LOGIC
+# The self-checking bench against its model and the reset test, in Icarus. Each figure line is
+# printed by its bench as its last act, so a run cut short leaves no figure and the target fails.
+LOGIC := build/logic
+
+logic:
+	@rm -rf $(LOGIC) && mkdir -p $(LOGIC)
+	iverilog -g2012 -Wall -o $(LOGIC)/readout_tb.vvp rtl/readout.sv tb/readout_model.sv tb/readout_tb.sv
+	iverilog -g2012 -Wall -o $(LOGIC)/readout_reset_tb.vvp rtl/readout.sv tb/readout_reset_tb.sv
+	@status=0; vvp -n $(LOGIC)/readout_tb.vvp >$(LOGIC)/readout_tb.log 2>&1 || status=$$?; \
+		cat $(LOGIC)/readout_tb.log; \
+		test $$status -eq 0 && grep -Eq '^failures = [0-9]+$$' $(LOGIC)/readout_tb.log
+	@status=0; vvp -n $(LOGIC)/readout_reset_tb.vvp >$(LOGIC)/readout_reset_tb.log 2>&1 || status=$$?; \
+		cat $(LOGIC)/readout_reset_tb.log; \
+		test $$status -eq 0 && grep -Eq '^reset_x = [0-9]+$$' $(LOGIC)/readout_reset_tb.log
 
 # CHECKS
 test: deps
