@@ -22,7 +22,8 @@ The last column says what covers each case now, and what is still pending, with 
      - Each synchronised tmo edge below the count pulses tstart alone for 32 clk, so the
        time-out with tmo_sel = n is 2^n (T + 1.6 us).
      - tfns bench, dark scene at tmo_sel = 1, at every corner (rows function_typ and function).
-       The logic bench with a timer model that holds tmo high, tmo_sel 0 to 3, is pending.
+       Logic bench case ``case_timer`` (row logic_bench), whose timer model holds tmo high
+       until tstart, at tmo_sel 0 to 3 with and without cnt_en.
    * - R2
      - At the operating point a lit pd sits near 0 V with the comparator tripped and an
        edge-timed one-shot idle, so no spike ever comes. tmo is high at t = 0 because C_t was
@@ -47,8 +48,11 @@ The last column says what covers each case now, and what is still pending, with 
      - Modes are sampled at the end of each global reset, a pin change starts a global reset,
        terminal counts compare with >=, and edges and pending flags are cleared with grants
        blocked during the global reset.
-     - Implemented in the readout RTL. The logic bench with random pin changes, also inside
-       the reset window, and two pixels firing in one clock at count 2^n - 1, is pending.
+     - Implemented in the readout RTL. Logic bench (row logic_bench): ``case_pin_phases``
+       flips every pin in every clock of the window, ``case_last_pair`` fires two pixels in one
+       clock at count 2^n - 1 for n_sel 0 to 2 (n_sel = 3 would need nine pixels),
+       ``case_live_changes`` lowers n_sel past the count and drops cnt_en with pixels held,
+       and ``case_random`` changes pins at random times, also while rst_n is low.
    * - R5
      - An edge-timed one-shot is cut short by its own reset (pd rises above vref in ns), so req
        lasts about 25 ns at ff_hot and the 20 MHz readout misses half of the requests.
@@ -97,7 +101,9 @@ The last column says what covers each case now, and what is still pending, with 
      - hold drives rst and tstart and clears the counters; its release ends like a global
        reset.
      - Implemented in the readout RTL; the tfns bench changes its scene under hold and checks
-       the full-length time-out after release. The logic bench case is pending.
+       the full-length time-out after release. Logic bench case ``case_hold`` (row
+       logic_bench) raises hold in a timed frame at tmo_sel 0 to 3 and checks that no frame
+       or event comes during hold and that the first frame after release runs its full length.
    * - R11
      - The 24 ms linearity run holds about 1,900 spikes (5 to 13 min a corner), and the
        co-simulated tfns run was not budgeted.
@@ -123,8 +129,9 @@ The last column says what covers each case now, and what is still pending, with 
      - medium
      - Every mode pin (cnt_en, tmo_en, hold, n_sel, tmo_sel) passes two flops before any
        compare or sample, and a change during a global reset restarts its count.
-     - Implemented in the readout RTL. The logic bench case (pin changes on every phase of the
-       reset window) and the flow's crossing check are pending.
+     - Implemented in the readout RTL. Logic bench case ``case_pin_phases`` (row
+       logic_bench) flips every pin in every clock of the window. The flow's crossing check is
+       pending.
 
 Review of the drawing and model plan
 ------------------------------------

@@ -91,9 +91,16 @@ at the worst corner.
 | pixel dead time at 20 nA (project's own) | at most 500 ns | 211 | 236 | 164 | 339 | 413 | 274 | 17 % | met |
 | pixel fires from a start below vref (project's own) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | none | met |
 
-The model, logic and flow rows have no bench yet; `signoff/pending` lists them with every
-other open item. On the schematic, the linearity bench stopped with "timestep too small" at
-ss_cold, so that corner has no schematic figure (`doc/failures.md`).
+The model and flow rows have no bench yet; `signoff/pending` lists them with every other open
+item. On the schematic, the linearity bench stopped with "timestep too small" at ss_cold, so
+that corner has no schematic figure (`doc/failures.md`).
+
+The readout's logic rows are judged by `make logic`, which runs the self-checking testbench
+against its reference model and the reset test in Icarus. In a run of `signoff sim
+signoff/sunline.toml logic` at commit 069b777, outside CI, logic.failures and logic.reset_x
+were both 0, in 26 s. With the planted fault timer_not_rearmed the same bench counted 2179
+failures (the faults check alone, run on a copy of the configuration that lists only that
+fault).
 
 The extracted pixel bench gives the pd capacitance (1.116 pF at tt, 1.219 pF at ss_cold, 1.013 pF
 at ff_hot), the comparator delay at 20 nA (88, 120 and 56 ns), the one-shot time (213, 253 and
@@ -183,6 +190,7 @@ and record their figures:
 | `layout/` | the Magic script that draws the unit and the array, and the picture script |
 | `spice/` | the array, the line and the photodiode bench model |
 | `rtl/` | the readout |
+| `tb/` | the readout's self-checking testbench, its reference model and the reset test (`make logic`) |
 | `benches/` | ngspice benches, their post scripts, the co-simulation wrapper, the crossings, records and their reports |
 | `sunline/` | measurement code (rates, linearity fit, spread, readout events) and the pixel's error budget |
 | `tests/` | pytest tests of the measurement code and the budget on signals with known answers, test cases, and planted faults (`tests/faults/`) |

@@ -137,3 +137,10 @@ extracted unit ran through at all three corners, before and after the low curren
 one period (the later runs are unchanged). The extraction's wiring capacitance on the comparator
 nodes is the only difference, so the schematic record stays without a linearity figure at
 ss_cold. trtol = 1, which cured the common firings of the line benches, was not tried here.
+
+## Icarus left in-place steps of array elements unresolved
+
+The first logic testbench counted its pixel pulses with `--pulse_left[i]` and `++pixel_level[i]`.
+Icarus 13 compiled it without a message, but vvp refused to run the result with "unresolved
+functor reference", once for each array element stepped in place. The testbench now writes each
+step as a plain assignment (`pulse_left[i] = pulse_left[i] - 1`).
