@@ -149,6 +149,9 @@ module readout_model (
                             grants_left--;
                             waiting[first_waiting(waiting)] = 1'b0;
                         end
+                        // A request rising in the clock of its own grant stays waiting here,
+                        // where the RTL drops it. No pixel fires again that soon, and the
+                        // testbench keeps 30 clocks between firings, so the case is never driven.
                         waiting |= new_requests;
 
                         if (frame_mode.tmo_en && timer_edge) begin
