@@ -151,7 +151,7 @@ module readout_model (
                         end
                         // A request rising in the clock of its own grant stays waiting here,
                         // where the RTL drops it. No pixel fires again that soon, and the
-                        // testbench keeps 30 clocks between firings, so the case is never driven.
+                        // testbench keeps at least 22 clocks between firings of one pixel.
                         waiting |= new_requests;
 
                         if (frame_mode.tmo_en && timer_edge) begin
