@@ -17,6 +17,8 @@ def main():
     rates = [rate(*columns[f"req{pixel}"], vdd / 2) for pixel in range(8)]
     print(format_figure("sigma_pct", sigma_pct(rates)))
     print(format_figure("rate_hz", float(np.mean(rates))))
+    for pixel, value in enumerate(rates):
+        print(format_figure(f"rate{pixel}_hz", value))
 
     # power over the whole periods of pixel 0
     edges = rising_edges(*columns["req0"], vdd / 2)
