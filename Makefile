@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all deps netlist rtl layout pictures test line signoff crossings array-known linearity-array schematic clean
+.PHONY: all deps netlist rtl layout pictures test line signoff crossings array-known linearity-array schematic flow flow-picture clean
 
 all: deps netlist rtl layout
 
@@ -60,6 +60,26 @@ build/rtl/readout.vvp: rtl/readout.sv
 build/rtl/readout_clock.vvp: rtl/readout.sv benches/readout_clock.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# READOUT FLOW
+# The kit's stock OpenROAD flow takes the readout from RTL to GDS in build/flow. Its output goes
+# to a log, because lines of the form "name = number" would be read as the bench's figures.
+# TMPDIR is kept short, because Yosys's abc hangs under a long one when TERM is unset.
+FLOW_RUN := build/flow
+FLOW_GDS := $(FLOW_RUN)/results/ihp-sg13g2/readout/base/6_final.gds
+NUM_CORES ?= 2
+
+flow:
+	$(if $(FLOW_HOME),,$(error FLOW_HOME must name the OpenROAD flow's folder))
+	rm -rf $(FLOW_RUN)
+	mkdir -p $(FLOW_RUN)
+	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_RUN) \
+		NUM_CORES=$(NUM_CORES) >$(FLOW_RUN)/flow.log 2>&1 || { tail -30 $(FLOW_RUN)/flow.log >&2; exit 1; }
+	$(PYTHON) flow/flow_report.py $(FLOW_RUN)
+
+# picture of the routed readout
+flow-picture: flow
+	klayout -zz -r layout/plot.py -rd gds=$(FLOW_GDS) -rd png=doc/readout_layout.png -rd size=700
 
 # CHECKS
 test: deps
