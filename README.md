@@ -91,8 +91,8 @@ at the worst corner.
 | pixel dead time at 20 nA (project's own) | at most 500 ns | 211 | 236 | 164 | 339 | 413 | 274 | 17 % | met |
 | pixel fires from a start below vref (project's own) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | none | met |
 
-The model, logic and flow rows have no bench yet; `signoff/pending` lists them with every
-other open item. On the schematic, the linearity bench stopped with "timestep too small" at
+The model and logic rows have no bench yet; `signoff/pending` lists them with every other open
+item. On the schematic, the linearity bench stopped with "timestep too small" at
 ss_cold, so that corner has no schematic figure (`doc/failures.md`).
 
 The extracted pixel bench gives the pd capacitance (1.116 pF at tt, 1.219 pF at ss_cold, 1.013 pF
@@ -135,6 +135,33 @@ within 0.01 %. `make linearity-array` runs all eight extracted pixels at once wi
 periods at 50 pA; its run, started at commit d3ae2cf on the same cells, had not finished when this was written, so
 it has no record yet.
 
+### Readout flow
+
+`make flow` takes the readout through the kit's stock OpenROAD flow (`flow/config.mk`) into
+`build/flow`, and `flow/flow_report.py` reads the flow's own metrics after the final route and
+the final extraction. The flow repairs and times the standard cells' slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) corners in one run, with a derate of 0.95 on early and 1.05 on late
+delays. The constraints (`flow/constraint.sdc`) cut the paths into the first flop of each
+synchroniser of req, tmo and the mode pins, and the paths from rst_n. Every output, rst and
+tstart included, leaves 10 ns of the 50 ns period to what it drives.
+
+The bench `flow` ran `make flow` with two cores at commit fad130c and took 85 s, most of it in
+detailed routing. The readout is 468 cells (109 flops) on a core of about 140 um square, 49 % full.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| flow_violations: routing and antenna violations after the final route | 0 | 0 | met |
+| flow_setup: worst setup slack, slow and fast corners | at least 0 ns | 39.15 ns | met |
+| flow_hold: worst hold slack, slow and fast corners | at least 0 ns | 0.107 ns | met |
+
+The worst hold path is a synchroniser's step from its first to its second flop at the fast
+corner, which the flow repairs to 0.1 ns (`HOLD_SLACK_MARGIN`). The worst setup path runs from
+an output register to its port.
+
+![routed readout](doc/readout_layout.png)
+
+`make flow-picture` drew the routed block at the same commit.
+
 `doc/error_budget.md` shares the linearity error and the rate sigma among the pixel's error
 terms, from the CI run above (`make budget`).
 
@@ -150,7 +177,8 @@ every firing, and pixels that fire close together need a tight truncation tolera
 ## Tools and set-up
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, Magic, KLayout, ngspice 45 with
-XSPICE and d_cosim, Icarus Verilog 13, Python 3 with the packages in `requirements.txt`, and
+XSPICE and d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts under `$FLOW_HOME` with its
+ihp-sg13g2 platform, Python 3 with the packages in `requirements.txt`, and
 `signoff`, the sign-off command that judges every row of the specification. Only a `signoff run`
 whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is
 listed in `signoff/pending`.
@@ -174,6 +202,7 @@ and record their figures:
 | `make linearity-array` | the whole extracted array, three periods at 50 pA, tt (hours) | `doc/linearity_array.md` |
 | `make budget` | the error budget from the last sign-off run | `doc/error_budget.md` |
 | `make pictures` | the layout pictures | `doc/*.png` |
+| `make flow-picture` | the readout flow, then a picture of the routed block | `doc/readout_layout.png` |
 
 ## Layout of the repository
 
@@ -183,6 +212,7 @@ and record their figures:
 | `layout/` | the Magic script that draws the unit and the array, and the picture script |
 | `spice/` | the array, the line and the photodiode bench model |
 | `rtl/` | the readout |
+| `flow/` | the readout's OpenROAD flow configuration, constraints and report script |
 | `benches/` | ngspice benches, their post scripts, the co-simulation wrapper, the crossings, records and their reports |
 | `sunline/` | measurement code (rates, linearity fit, spread, readout events) and the pixel's error budget |
 | `tests/` | pytest tests of the measurement code and the budget on signals with known answers, test cases, and planted faults (`tests/faults/`) |
