@@ -4,6 +4,8 @@ sunline linearity of the whole array: the eight pixels of the line at 50 pA * 40
 * pixel at a time; this run checks it with all eight pixels of the extracted array firing at
 * once, with three whole periods at 50 pA at tt. Each photodiode starts at 20 nA for 18 us, as
 * in the other benches, so that only the interval up to the first spike is shortened.
+* Every pixel fires with all the others until pixel 3 is parked at 16.6 ms; the last period of
+* the three lowest currents runs beside pixels 0 to 2 alone.
 
 .include spice/photodiode.spice
 .include spice/line.spice
@@ -21,16 +23,24 @@ Xpd7 pd7 0 photodiode iph=20n iph_next=20n tscene=58u
 
 * RESET DRIVERS
 * rst of every pixel is released at 40 us, after the supply ramp and the reference have
-* settled, and the timer is parked, as the readout does in free-running mode.
+* settled, and the timer is parked, as the readout does in free-running mode. Pixels 3 to 7
+* are parked by rst again after about 24 periods at tt, which leaves the 20 whole periods that
+* the rate takes: their thousands of later firings would hold the run to hours more without
+* adding to its record.
 Vrelease release 0 pwl(0 0 10u {vdd} 40u {vdd} 40.01u 0)
+Vpark3 park3 0 pwl(0 0 10u {vdd} 40u {vdd} 40.01u 0 16.57m 0 16.58m {vdd})
+Vpark4 park4 0 pwl(0 0 10u {vdd} 40u {vdd} 40.01u 0 7.07m 0 7.08m {vdd})
+Vpark5 park5 0 pwl(0 0 10u {vdd} 40u {vdd} 40.01u 0 3.04m 0 3.05m {vdd})
+Vpark6 park6 0 pwl(0 0 10u {vdd} 40u {vdd} 40.01u 0 1.33m 0 1.34m {vdd})
+Vpark7 park7 0 pwl(0 0 10u {vdd} 40u {vdd} 40.01u 0 0.60m 0 0.61m {vdd})
 Xrst0 rst0 release vdd 0 sg13g2_buf_2
 Xrst1 rst1 release vdd 0 sg13g2_buf_2
 Xrst2 rst2 release vdd 0 sg13g2_buf_2
-Xrst3 rst3 release vdd 0 sg13g2_buf_2
-Xrst4 rst4 release vdd 0 sg13g2_buf_2
-Xrst5 rst5 release vdd 0 sg13g2_buf_2
-Xrst6 rst6 release vdd 0 sg13g2_buf_2
-Xrst7 rst7 release vdd 0 sg13g2_buf_2
+Xrst3 rst3 park3 vdd 0 sg13g2_buf_2
+Xrst4 rst4 park4 vdd 0 sg13g2_buf_2
+Xrst5 rst5 park5 vdd 0 sg13g2_buf_2
+Xrst6 rst6 park6 vdd 0 sg13g2_buf_2
+Xrst7 rst7 park7 vdd 0 sg13g2_buf_2
 Vtstart tstart_drive 0 pwl(0 0 10u {vdd})
 Xtstart tstart tstart_drive vdd 0 sg13g2_buf_2
 
