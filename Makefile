@@ -172,3 +172,9 @@ clean:
 .PHONY: budget
 budget: deps build/netlist/pixel.spice
 	$(PYTHON) -m sunline.budget
+
+# DATASHEET
+# doc/datasheet.md and its plots from the last sign-off run in build/signoff/sunline
+.PHONY: datasheet
+datasheet: deps
+	$(PYTHON) -m sunline.datasheet

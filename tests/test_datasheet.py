@@ -1,0 +1,50 @@
+import pytest
+
+from sunline import datasheet
+from sunline.budget import BudgetError
+
+MODEL_FIGURES = {
+    "cpd_ff": 1100, "swing_mv": 400, "tos_ns": 250, "edge_ns": 0, "trip_mv": -2.5, "lag_ns": 500,
+    "rail_mv": 1.2, "reset_mv": -3, "reset_kohm": 8, "switch_pa": 1, "gate_pa": 2, "gate_slope_mv": 100,
+}
+
+
+def model_run(tmp_path, figures=MODEL_FIGURES, corner="tt"):
+    folder = tmp_path / "spec" / "model" / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    (folder / "header.spice").write_text(".temp 27\n.param vdd=1.2\n")
+    return tmp_path
+
+
+def test_model_parameters_read_back_in_si_units(tmp_path):
+    p = datasheet.model_parameters(model_run(tmp_path), "tt")
+    assert p.capacitance == pytest.approx(1.1e-12)
+    assert p.one_shot == pytest.approx(250e-9)
+    assert p.trip_offset == pytest.approx(-2.5e-3)
+    assert p.reset_resistance == pytest.approx(8e3)
+    assert p.vdd == pytest.approx(1.2)
+
+
+def test_missing_model_figure_fails(tmp_path):
+    figures = dict(MODEL_FIGURES)
+    del figures["lag_ns"]
+    with pytest.raises(BudgetError):
+        datasheet.model_parameters(model_run(tmp_path, figures), "tt")
+
+
+def test_garbled_model_figure_fails(tmp_path):
+    figures = dict(MODEL_FIGURES, cpd_ff="many")
+    with pytest.raises(BudgetError):
+        datasheet.model_parameters(model_run(tmp_path, figures), "tt")
+
+
+def test_missing_bench_folder_fails(tmp_path):
+    with pytest.raises(BudgetError):
+        datasheet.bench_figures(tmp_path, "jitter", "tt")
+
+
+def test_characteristic_takes_min_typ_and_max_over_corners():
+    line = datasheet.characteristic("x", "y", {"tt": 2.0, "ss_cold": 3.0, "ff_hot": 1.0}, "ns", "", "z")
+    assert line == "| x | y | 1 | 2 | 3 | ns |  | z |"
+    assert datasheet.characteristic("x", "y", 5.0, "uW", "", "z") == "| x | y |  | 5 |  | uW |  | z |"
