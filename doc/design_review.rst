@@ -75,7 +75,8 @@ The last column says what covers each case now, and what is still pending, with 
      - medium
      - A long hv PMOS sized to reset the node within t_os at ss_cold; its turn-off charge is a
        model parameter.
-     - leakage row at ff_hot; pixel bench figure reset_mv. The model is pending.
+     - leakage row at ff_hot; pixel bench figure reset_mv. The model bench measures the reset
+       level at 1 nA and 20 nA (reset_mv, reset_kohm) and carries it in its rates (row model).
    * - R8
      - The rate law used C_int alone, but pd carries about 0.1 pF more, so rates were 9 % (tt)
        to 17 % (ss_cold) below the model, and a 24 ms run held one whole period at 50 pA.
@@ -85,7 +86,7 @@ The last column says what covers each case now, and what is still pending, with 
      - pixel bench figure cpd_ff; linearity bench, which holds one whole period at the three
        lowest currents at the slowest corner since a run with three at every corner gave the
        same rates (``doc/linearity_periods.md``), and three or more at the others. The model
-       row is pending.
+       bench measures C from the charge at pd across the swing at every corner (row model).
    * - R9
      - The timer budget is multiplicative: R C spans -19 % to +22 % with the crossings, so a
        1 ms nominal left +7.9 % at ss_cold, and leakage on the 0.8 nA discharge node was not
@@ -130,8 +131,9 @@ The last column says what covers each case now, and what is still pending, with 
      - Every mode pin (cnt_en, tmo_en, hold, n_sel, tmo_sel) passes two flops before any
        compare or sample, and a change during a global reset restarts its count.
      - Implemented in the readout RTL. Logic bench case ``case_pin_phases`` (row
-       logic_bench) flips every pin in every clock of the window. The flow's crossing check is
-       pending.
+       logic_bench) flips every pin in every clock of the window. The flow's constraints cut
+       the asynchronous inputs at the D pins of exactly the 16 first synchroniser flops
+       (``flow/constraint.sdc``), and the flow bench times every other path (rows flow_*).
 
 Review of the drawing and model plan
 ------------------------------------
@@ -162,8 +164,9 @@ measured rows, the failure log and the sign-off configuration. Each case changed
        earlier extraction), so no smaller capacitor is a sure catch for the req-width row. The
        larger one is caught by the dead-time row. The
        second circuit fault sits in the timer, which stays schematic.
-     - faults check: delay_cap_doubled (row pixel_dead_time) and timer_short_chain (row
-       timeout) in the line's configuration, switch_gate_on_pulse (LVS) in the array's.
+     - faults check: delay_cap_doubled (row pixel_dead_time), delay_cap_doubled_model (row
+       model_one_shot, on the model's t_os) and timer_short_chain (row timeout) in the line's
+       configuration, switch_gate_on_pulse (LVS) in the array's.
    * - D2
      - A model whose parameters come from the same 20 nA firing that it is judged on adds back
        up to the measured period, so its error reads about zero whatever the circuit does.
@@ -171,7 +174,12 @@ measured rows, the failure log and the sign-off configuration. Each case changed
      - Parameters from block runs that hold no judged period: charge at pd across the swing,
        voltage ramps for the comparator delay, the one-shot triggered directly, the leakage;
        the model is judged on photocurrent runs at 1 nA and 20 nA.
-     - Pending with the model (row model); the pixel fault must move its t_os.
+     - model bench (row model) at every corner, from the block decks in ``benches/model/``:
+       charge ramps and a leakage stair at pd, voltage ramps at three slopes, and the one-shot
+       kicked at a firing's overdrive. In ``signoff sim`` runs at commit 29aac35 (outside CI)
+       it agreed with the extracted unit within 0.16 to 0.25 %. With the pixel fault patched in,
+       its t_os grew from 215-298 ns to 528-702 ns, so row model_one_shot (at most 380 ns) fails,
+       while the model still agreed within 0.23 %, because it follows the t_os it measures.
    * - D3
      - Linearity on the whole extracted array takes 47 to 75 min a corner for one period at
        50 pA, and three periods 3 to 5 h.
