@@ -144,3 +144,15 @@ The first logic testbench counted its pixel pulses with `--pulse_left[i]` and `+
 Icarus 13 compiled it without a message, but vvp refused to run the result with "unresolved
 functor reference", once for each array element stepped in place. The testbench now writes each
 step as a plain assignment (`pulse_left[i] = pulse_left[i] - 1`).
+
+## The model's one-shot read long when kicked deep
+
+The model's block deck first triggered the one-shot by pulling pd 10 mV below vref with a 20 uA
+sink held on for 100 ns. The switch's gate then stayed low for 271 ns at tt, against 213 ns in a
+firing of the pixel bench (`signoff sim` runs of the model bench, outside CI). The sink held pd
+down after the comparator had tripped, and the deep overdrive slewed the OTA to its rail, so its
+recovery, which the one-shot waits for, took longer. The kick now stops 3 mV below vref and lets
+go after 25 ns, nearer a firing's overdrive, and t_os reads 248 ns at tt. The remaining 35 ns
+against the pixel bench's firing was not traced. The model agreed with the transistors within
+0.25 % with either kick, because the OTA lag that the ramps give takes up part of the
+difference, so the agreement alone could not show the error.
