@@ -21,6 +21,7 @@ SIGMA_CURRENT = 1e-9
 AGREEMENT = 1 / 3           # budget and bench agree within a third of the bench's figure
 FIGURE_LINE = re.compile(r"^(\w+) = (.*?)\s*$")
 DEAD_TIME_FIELDS = {"one_shot", "reset_edge", "lag", "rail"}
+CAPACITOR_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}     # cmim capacitance of each capacitor corner
 STEEP_GATE = 0.3            # V, gate slopes below it are called steep when the leakage's two splits are compared
 
 # Both halves of the OTA carry half the tail current in weak inversion, where gm = I / (n Ut),
@@ -182,6 +183,30 @@ def pixel_devices(devices, path):
     return PixelDevices(pair, loads, switches[0], integrators[0])
 
 
+# SPREAD FROM THE KIT
+
+def subthreshold_slope_voltage(celsius):
+    """n Ut of the OTA's NMOS pair, from the kit's sub-threshold slope at 27 C."""
+    return model.NMOS_SUBTHRESHOLD_SLOPE / math.log(10) * (celsius + 273.15) / 300.15
+
+
+def comparator_offset_sigma(devices, celsius):
+    """Input-referred offset sigma of the comparator, from the kit's matching figures and the OTA's sizes."""
+    return model.ota_offset_sigma(
+        [model.threshold_sigma(model.LV_NMOS_THRESHOLD_MATCHING, d.width, d.length, d.multiplier) for d in devices.pair],
+        [model.threshold_sigma(model.LV_PMOS_THRESHOLD_MATCHING, d.width, d.length, d.multiplier) for d in devices.loads],
+        [model.current_factor_sigma(model.LV_NMOS_CURRENT_MATCHING, d.width, d.length, d.multiplier) for d in devices.pair],
+        [model.current_factor_sigma(model.LV_PMOS_CURRENT_MATCHING, d.width, d.length, d.multiplier) for d in devices.loads],
+        LOAD_GM_RATIO, subthreshold_slope_voltage(celsius))
+
+
+def integrator_spread(devices, capacitor_scale=1.0):
+    """C_int at the corner's capacitor scale and the sigma of its capacitance, from the kit's cmim matching."""
+    integrator = devices.integrator
+    capacitance = integrator.multiplier * model.cmim_capacitance(integrator.width, integrator.length, capacitor_scale)
+    return capacitance, capacitance * model.cmim_sigma(integrator.width, integrator.length) / math.sqrt(integrator.multiplier)
+
+
 # ONE CORNER
 
 @dataclass
@@ -224,10 +249,9 @@ def corner_conditions(deck_text, path):
     vdd = spice_number(deck_setting(deck_text, r"^\.param vdd\s*=\s*(\S+)", "supply", path))
     temperature = float(deck_setting(deck_text, r"^\.temp\s+(\S+)", "temperature", path))
     capacitors = deck_setting(deck_text, r"cornerCAP\.lib\s+cap_(\w+?)(?:_mismatch)?\s*$", "capacitor corner", path)
-    scale = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
-    if capacitors not in scale:
+    if capacitors not in CAPACITOR_SCALE:
         raise BudgetError(f"{path}: unknown capacitor corner cap_{capacitors}")
-    return vdd, temperature, scale[capacitors]
+    return vdd, temperature, CAPACITOR_SCALE[capacitors]
 
 
 def leakage_levels(deck_text, capacitance, reset_error, path):
@@ -304,16 +328,8 @@ def build_corner(run, corner, devices):
         gate_leakage=gate_leakage, gate_slope=gate_slope, thermal_voltage=leakage_thermal)
 
     # SPREAD FROM THE KIT
-    slope_voltage = model.NMOS_SUBTHRESHOLD_SLOPE / math.log(10) * (temperature + 273.15) / 300.15
-    offset_sigma = model.ota_offset_sigma(
-        [model.threshold_sigma(model.LV_NMOS_THRESHOLD_MATCHING, d.width, d.length, d.multiplier) for d in devices.pair],
-        [model.threshold_sigma(model.LV_PMOS_THRESHOLD_MATCHING, d.width, d.length, d.multiplier) for d in devices.loads],
-        [model.current_factor_sigma(model.LV_NMOS_CURRENT_MATCHING, d.width, d.length, d.multiplier) for d in devices.pair],
-        [model.current_factor_sigma(model.LV_PMOS_CURRENT_MATCHING, d.width, d.length, d.multiplier) for d in devices.loads],
-        LOAD_GM_RATIO, slope_voltage)
-    integrator = devices.integrator
-    integrator_capacitance = integrator.multiplier * model.cmim_capacitance(integrator.width, integrator.length, capacitor_scale)
-    integrator_sigma = integrator_capacitance * model.cmim_sigma(integrator.width, integrator.length) / math.sqrt(integrator.multiplier)
+    offset_sigma = comparator_offset_sigma(devices, temperature)
+    integrator_capacitance, integrator_sigma = integrator_spread(devices, capacitor_scale)
     input_device = next(d for d in devices.pair if d.nodes[1] == "pd")
     rest = max(capacitance - integrator_capacitance, 0.0)
     rest_sigma = rest * math.hypot(model.LV_WIDTH_MISMATCH / input_device.width, model.LV_LENGTH_MISMATCH / input_device.length)
@@ -362,7 +378,8 @@ def build_corner(run, corner, devices):
         bench_rates=bench_rates, bench_error_pct=bench_error_pct, integrator_capacitance=integrator_capacitance,
         terms=terms, full_over_fit=list(full_over_fit), full_at_report=list(full_at_report),
         full_rates=list(full_rates), full_sigma=math.sqrt(full_variance), dark_current=dark,
-        figures={"slopes": slopes, "delays": delays, "offset_sigma": offset_sigma, "slope_voltage": slope_voltage,
+        figures={"slopes": slopes, "delays": delays, "offset_sigma": offset_sigma,
+                 "slope_voltage": subthreshold_slope_voltage(temperature),
                  "leakage_splits": splits, "pixel_step": step_limit(deck, pixel_folder / "run.sp"),
                  "linearity_step": step_limit(linearity_deck, linearity_folder / "run.sp")})
 

@@ -1,0 +1,52 @@
+"""Spot centre under first-eight-spikes readout, on the model line with one mismatch draw."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sunline import budget, centroid  # noqa: E402
+from sunline.measure import MeasureError, format_figure  # noqa: E402
+from sunline.model_bench import block_parameters  # noqa: E402
+
+NETLIST = Path(__file__).resolve().parent.parent / "build" / "netlist" / "pixel.spice"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set: the centroid bench runs under signoff")
+    return value
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    celsius = float(environment("SIGNOFF_TEMP"))
+    capacitors = environment("SIGNOFF_CAP")
+    if capacitors not in budget.CAPACITOR_SCALE:
+        raise MeasureError(f"unknown capacitor corner {capacitors}")
+    parameters = block_parameters(folder)
+
+    # MISMATCH FROM THE KIT
+    devices = budget.pixel_devices(budget.read_netlist(NETLIST), NETLIST)
+    offset_sigma = budget.comparator_offset_sigma(devices, celsius)
+    _, capacitance_sigma = budget.integrator_spread(devices, budget.CAPACITOR_SCALE[capacitors])
+    pixels = centroid.mismatched_pixels(parameters, offset_sigma, capacitance_sigma)
+
+    # SCAN
+    located = centroid.scan(pixels)
+    plain = centroid.scan(pixels, centroid.centre_of_mass)
+    print("The spot is located by a log-parabola through the brightest pixel and its two neighbours, "
+          f"on first-spike times quantised to the {centroid.CLOCK * 1e9:.0f} ns readout clock, with a peak of "
+          f"{centroid.PEAK_CURRENT * 1e9:g} nA and one mismatch draw (seed {centroid.SEED}).")
+    print(format_figure("error_pitch", centroid.worst_error(located, centroid.CENTRES)))
+    print(format_figure("centre_of_mass_error_pitch", centroid.worst_error(plain, centroid.CENTRES)))
+    print(format_figure("offset_sigma_mv", 1e3 * offset_sigma))
+    print(format_figure("capacitance_sigma_ff", 1e15 * capacitance_sigma))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, ValueError) as error:
+        sys.exit(f"centroid: {error}")
