@@ -39,7 +39,9 @@ dc Vpd $&low $&high 0.2m
 wrdata transfer.txt v(xdut.out)
 
 * NOISE AT THE OTA OUTPUT
-* The starved inverter's own noise is left out: referred to pd it is divided by the OTA's gain.
+* The noise is taken before the starved inverter. Referred to pd, the inverter's own noise is
+* divided by the OTA's gain, and its slow output pole would narrow the band, so the figure lies
+* above the whole comparator's noise.
 noise v(xdut.out) Vpd dec 20 1 1G
 setplot previous
 wrdata spectrum.txt onoise_spectrum inoise_spectrum
