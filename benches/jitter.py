@@ -52,6 +52,7 @@ def main():
     print(format_figure("shot_pct", 100 * result.shot))
     print(format_figure("rms_pct", 100 * result.rms))
     print(format_figure("comparator_uv", 1e6 * comparator_rms))
+    print(format_figure("trip_above_vref_mv", -1e3 * parameters.trip_offset))
     print(format_figure("gain", gain))
     print(format_figure("period_ms", 1e3 * result.period))
 
