@@ -35,7 +35,7 @@ def main():
     spectrum = read_columns(folder / "spectrum.txt", ["output", "input"])
     frequency, output_density = spectrum["output"]
     input_density = spectrum["input"][1]
-    period = jitter.model.period(jitter.JITTER_CURRENT, parameters)
+    period = jitter.model.period(jitter.JITTER_CURRENT, jitter.model.at_current(jitter.JITTER_CURRENT, parameters))
     comparator_rms, gain = jitter.comparator_noise(frequency, output_density, input_density, 1 / period)
 
     # The bias must lie where the OTA has most of its gain, or the noise is referred by the wrong gain.

@@ -58,6 +58,7 @@ def first_spike_times(currents, pixels):
     for current, p in zip(currents, pixels):
         if not current > 0:
             raise MeasureError("every pixel needs a positive photocurrent to fire")
+        p = model.at_current(current, p)
         times.append(model.integration_time(current, p) + model.comparator_lag(model.trip_slope(current, p), p.lag, p.rail))
     return np.array(times)
 

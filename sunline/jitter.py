@@ -110,6 +110,7 @@ def period_jitter(current, p, comparator_rms, celsius):
     """
     if not comparator_rms >= 0:
         raise MeasureError("the comparator's noise must be a number of zero or more")
+    p = model.at_current(current, p)
     period = model.period(current, p)
     slope = model.trip_slope(current, p)
     charge = p.capacitance * model.effective_swing(p)

@@ -64,6 +64,12 @@ def test_first_spike_time_of_a_known_pixel():
     assert centroid.first_spike_times([20e-9], [lagging])[0] == pytest.approx(20e-6 + extra, rel=1e-12)
 
 
+def test_reset_error_grows_with_the_current_through_the_switch():
+    # 1 Mohm at 20 nA leaves pd 20 mV below vdd, so the swing is 0.38 V: 19 us
+    resistive = model.PixelParameters(capacitance=1e-12, swing=0.4, vdd=1.2, reset_resistance=1e6)
+    assert centroid.first_spike_times([20e-9], [resistive])[0] == pytest.approx(19e-6, rel=1e-9)
+
+
 def test_spot_currents_peak_under_the_centre():
     currents = centroid.spot_currents(3.0)
     assert currents[3] == pytest.approx(centroid.PEAK_CURRENT, rel=1e-12)

@@ -123,6 +123,14 @@ def test_period_jitter_of_an_ideal_pixel():
     assert jitter.period_jitter(1e-9, p, 200e-6, 300 - 273.15).comparator == pytest.approx(result.comparator, rel=1e-9)
 
 
+def test_reset_error_at_the_current_shortens_the_period():
+    # 100 Mohm at 50 pA leaves pd 5 mV below vdd: the period is 1 pF * 0.395 V / 50 pA
+    p = model.PixelParameters(capacitance=1e-12, swing=0.4, vdd=1.2, reset_resistance=1e8)
+    result = jitter.period_jitter(50e-12, p, 200e-6, 27)
+    assert result.period == pytest.approx(7.9e-3, rel=1e-9)
+    assert result.shot == pytest.approx(math.sqrt(jitter.ELEMENTARY_CHARGE / 0.395e-12), rel=1e-9)
+
+
 def test_dead_time_shrinks_the_jitter_share():
     # 1 ms of dead time after 4 ms of integration: every part falls to four fifths of its share
     p = model.PixelParameters(capacitance=1e-12, swing=0.4, vdd=1.2)
