@@ -92,7 +92,9 @@ at the worst corner.
 | pixel fires from a start below vref (project's own) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | none | met |
 
 The model rows have their bench now (`sunline/model_bench.py`); the rest of `signoff/pending`
-lists every other open item. On the schematic, the linearity bench stopped with "timestep too
+lists every other open item. The two stretch rows on the model, period jitter at 50 pA (an
+estimate from `.noise`) and the located spot centre, are met at every corner in runs outside CI
+(`doc/jitter_centroid.md`). On the schematic, the linearity bench stopped with "timestep too
 small" at ss_cold, so that corner has no schematic figure (`doc/failures.md`).
 
 The readout's logic rows are judged by `make logic`, which runs the self-checking testbench
@@ -225,4 +227,4 @@ and record their figures:
 | `sunline/` | measurement code (rates, linearity fit, spread, readout events) and the pixel's error budget |
 | `tests/` | pytest tests of the measurement code and the budget on signals with known answers, test cases, and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review table, failure log, error budget, records of corners, crossings and linearity, layout pictures |
+| `doc/` | design review table, failure log, error budget, notes on jitter and spot location, records of corners, crossings and linearity, layout pictures |

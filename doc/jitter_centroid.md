@@ -1,8 +1,9 @@
 # Period jitter and spot location on the model
 
 Both stretch rows are judged on the pixel model (`sunline/pixel_model.py`) with the parameters that
-the model's block runs give on the extracted unit at the same corner. The jitter bench adds one
-`.noise` run of the extracted comparator. Both are command benches at every corner.
+the model's block runs (`sunline/model_bench.py`) give on the extracted unit at the same corner.
+The reference stays schematic in those runs. The jitter bench adds one `.noise` run of the
+extracted comparator. Both are command benches at every corner.
 
 ## Period jitter at 50 pA
 
@@ -77,3 +78,26 @@ Left out of the scan:
 - the time-out. With the spot at 1.5 pitch, the pixel at the far end sees about 24 pA and fires
   after about 18 ms, later than a time-out with tmo_sel = 3 (about 7.7 ms), but the estimator
   reads only the brightest three.
+
+## Results
+
+The figures come from `signoff sim signoff/sunline.toml jitter --corner CORNER` and the same for
+centroid, one corner at a time, at commit 01133d0, outside CI. Both rows are met at every corner.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| jitter.rms_pct | 0.5 % | 0.0975 | 0.0902 | 0.1106 |
+| comparator_pct | | 0.0754 | 0.0682 | 0.0893 |
+| ktc_pct | | 0.0155 | 0.0140 | 0.0182 |
+| shot_pct | | 0.0598 | 0.0573 | 0.0627 |
+| comparator noise at pd (uV rms) | | 209.1 | 191.7 | 237.2 |
+| OTA gain at the trip point | | 24.0 | 26.0 | 21.4 |
+| pd above vref at the trip point (mV) | | 2.58 | 2.23 | 3.12 |
+| period at 50 pA (ms) | | 8.73 | 9.66 | 7.96 |
+| centroid.error_pitch | 0.25 pitch | 0.0398 | 0.0405 | 0.0389 |
+| centre of mass, worst error (pitch) | | 0.271 | 0.271 | 0.271 |
+| comparator offset sigma (mV) | | 3.38 | 3.37 | 3.38 |
+
+Each run took 2 to 4.5 minutes, nearly all of it the model's block runs. The slowest were jitter
+and centroid at ff_hot (255 s and 249 s, each beside the other on a second core), which set the
+benches' `minutes`.
