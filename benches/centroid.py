@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sunline import budget, centroid  # noqa: E402
 from sunline.measure import MeasureError, format_figure  # noqa: E402
@@ -40,6 +42,8 @@ def main():
           f"on first-spike times quantised to the {centroid.CLOCK * 1e9:.0f} ns readout clock, with a peak of "
           f"{centroid.PEAK_CURRENT * 1e9:g} nA and one mismatch draw (seed {centroid.SEED}).")
     print(format_figure("error_pitch", centroid.worst_error(located, centroid.CENTRES)))
+    np.savetxt(folder / "centroid.csv", np.column_stack([centroid.CENTRES, located - centroid.CENTRES, plain - centroid.CENTRES]),
+               fmt="%.6f", delimiter=",", header="centre_pitch,error_pitch,centre_of_mass_error_pitch", comments="")
     print(format_figure("centre_of_mass_error_pitch", centroid.worst_error(plain, centroid.CENTRES)))
     print(format_figure("offset_sigma_mv", 1e3 * offset_sigma))
     print(format_figure("capacitance_sigma_ff", 1e15 * capacitance_sigma))
