@@ -1,6 +1,5 @@
 """Spot centre under first-eight-spikes readout, on the model line with one mismatch draw."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,22 +8,16 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sunline import budget, centroid  # noqa: E402
 from sunline.measure import MeasureError, format_figure  # noqa: E402
-from sunline.model_bench import block_parameters  # noqa: E402
+from sunline.model_bench import block_parameters, setting  # noqa: E402
 
 NETLIST = Path(__file__).resolve().parent.parent / "build" / "netlist" / "pixel.spice"
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set: the centroid bench runs under signoff")
-    return value
-
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    celsius = float(environment("SIGNOFF_TEMP"))
-    capacitors = environment("SIGNOFF_CAP")
+    folder = Path(setting("SIGNOFF_DIR"))
+    celsius = float(setting("SIGNOFF_TEMP"))
+    capacitors = setting("SIGNOFF_CAP")
     if capacitors not in budget.CAPACITOR_SCALE:
         raise MeasureError(f"unknown capacitor corner {capacitors}")
     parameters = block_parameters(folder)

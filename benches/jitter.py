@@ -1,6 +1,5 @@
 """Period jitter at 50 pA from .noise of the extracted comparator, the reset kTC and the shot noise."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,25 +8,19 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sunline import jitter  # noqa: E402
 from sunline.measure import MeasureError, format_figure, read_columns  # noqa: E402
-from sunline.model_bench import block_parameters  # noqa: E402
+from sunline.model_bench import block_parameters, setting  # noqa: E402
 
 DECK = Path(__file__).with_name("comparator_noise.sp")
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set: the jitter bench runs under signoff")
-    return value
-
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    celsius = float(environment("SIGNOFF_TEMP"))
+    folder = Path(setting("SIGNOFF_DIR"))
+    celsius = float(setting("SIGNOFF_TEMP"))
     parameters = block_parameters(folder)
 
     # COMPARATOR NOISE AT THE TRIP POINT
-    deck = jitter.noise_deck(DECK.read_text(), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+    deck = jitter.noise_deck(DECK.read_text(), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"),
                              -parameters.trip_offset)
     log = jitter.run_deck(deck, folder, "comparator_noise")
     if "Using SPARSE" not in log:

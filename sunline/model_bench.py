@@ -39,6 +39,14 @@ RESET_LINE = (1e-6, 3e-6)   # after the switch opens, the two points of the inte
 
 # DECKS
 
+def setting(name):
+    """A variable that signoff sets for a command bench; a bench run by hand has none."""
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set: the model's benches run under signoff")
+    return value
+
+
 def compose(body, header, netlist, pdk_root):
     """A deck of the corner's header, the cells, the kit's standard cells and a bench body.
 
