@@ -206,4 +206,5 @@ measured rows, the failure log and the sign-off configuration. Each case changed
      - Each bench's ``minutes`` from its measured extracted run; simulated time cut, never
        coverage; faults aimed at the shortest bench that catches them; long records as make
        targets.
-     - CI wall time in the README; bench minutes in the sign-off configurations.
+     - CI wall time in the README (43 min in the CI run of b992959, with the model's benches,
+       over the aim of 30 and under 45); bench minutes in the sign-off configurations.

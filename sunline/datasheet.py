@@ -195,10 +195,19 @@ def plot_centroid(run, path):
 
 # TABLE
 
-def characteristic(name, condition, cells, unit, limit, view, digits=3):
+def text(number):
+    """Three significant figures, and never an exponent for the table's magnitudes."""
+    if abs(number) >= 100:
+        return f"{number:.0f}"
+    if abs(number) >= 10:
+        return f"{number:.1f}"
+    if abs(number) >= 1 or number == 0:
+        return f"{number:.2f}".rstrip("0").rstrip(".")
+    return f"{number:.3g}"
+
+
+def characteristic(name, condition, cells, unit, limit, view):
     """One line of the table: min, typ (tt) and max over the corners that the row has."""
-    def text(number):
-        return f"{number:.{digits}g}"
     if isinstance(cells, dict):
         typ = text(cells["tt"])
         low = text(min(cells.values())) if len(cells) > 1 else ""
@@ -258,25 +267,25 @@ def characteristics(run):
 
 # DOCUMENT
 
-def render(run, template, plots):
+def render(run, template, plots, source):
     finished, commit = run_provenance(run)
-    text = Path(template).read_text()
+    document = Path(template).read_text()
     replacements = {
-        "{{run}}": f"the sign-off run `signoff run signoff/sunline.toml` that finished at {finished}, at commit {commit}",
+        "{{run}}": f"{source}, which finished at {finished}, at commit {commit}",
         "{{characteristics}}": characteristics(run),
     }
     for key, replacement in replacements.items():
-        if key not in text:
+        if key not in document:
             raise BudgetError(f"the template {template} has no {key}")
-        text = text.replace(key, replacement)
-    if "{{" in text:
+        document = document.replace(key, replacement)
+    if "{{" in document:
         raise BudgetError(f"the template {template} holds a placeholder that this script does not fill")
     plot_rate(run, plots / "datasheet_rate.png")
     plot_spread(run, plots / "datasheet_spread.png")
     plot_timeout(run, plots / "datasheet_timeout.png")
     plot_jitter(run, plots / "datasheet_jitter.png")
     plot_centroid(run, plots / "datasheet_centroid.png")
-    return text
+    return document
 
 
 def main(argv=None):
@@ -284,9 +293,10 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/sunline", help="folder of the sign-off run")
     parser.add_argument("--template", default="doc/datasheet.in.md")
     parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--source", default="the sign-off run of `make signoff`", help="words that name the run")
     arguments = parser.parse_args(argv)
     try:
-        text = render(arguments.run, arguments.template, Path(arguments.out).parent)
+        text = render(arguments.run, arguments.template, Path(arguments.out).parent, arguments.source)
     except MeasureError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

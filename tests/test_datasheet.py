@@ -47,4 +47,8 @@ def test_missing_bench_folder_fails(tmp_path):
 def test_characteristic_takes_min_typ_and_max_over_corners():
     line = datasheet.characteristic("x", "y", {"tt": 2.0, "ss_cold": 3.0, "ff_hot": 1.0}, "ns", "", "z")
     assert line == "| x | y | 1 | 2 | 3 | ns |  | z |"
+
+
+def test_table_numbers_carry_no_exponent():
+    assert [datasheet.text(value) for value in (2045.4, 12.34, 1.266, 0.09021, 0.0)] == ["2045", "12.3", "1.27", "0.0902", "0"]
     assert datasheet.characteristic("x", "y", 5.0, "uW", "", "z") == "| x | y |  | 5 |  | uW |  | z |"

@@ -69,7 +69,7 @@ the unit, with every terminal on its rail. `make pictures` draws both pictures w
 
 ## Results
 
-Extracted figures come from the CI run `.ci/run` of commit 524c6b8 on a clean clone with
+Extracted figures come from the CI run `.ci/run` of commit b992959 on a clean clone with
 an empty HOME, on 2026-12-22. They simulate the extracted pixel array (line benches) or the
 extracted unit (pixel and linearity benches), with the reference and the timer schematic; the
 timeout, settling and startup rows are judged on the schematic, as specified. Schematic
@@ -90,19 +90,41 @@ at the worst corner.
 | pixel req width (project's own) | at least 120 ns | 165 | 173 | 147 | 212 | 253 | 186 | 55 % | met |
 | pixel dead time at 20 nA (project's own) | at most 500 ns | 211 | 236 | 164 | 339 | 413 | 274 | 17 % | met |
 | pixel fires from a start below vref (project's own) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | none | met |
+| model: model against transistor rates at 1 nA and 20 nA | 2 % | | | | 0.20 | 0.16 | 0.25 | 88 % | met |
+| model t_os, the one-shot triggered directly (project's own) | at most 380 ns | | | | 248 | 298 | 215 | 21 % | met |
+| jitter: rms period jitter at 50 pA, an estimate (stretch) | 0.5 % | | | | 0.098 | 0.090 | 0.111 | 78 % | met |
+| centroid: located spot centre, first eight spikes (stretch) | 0.25 pitch | | | | 0.040 | 0.041 | 0.039 | 84 % | met |
+| logic_bench: failures of the self-checking readout bench (RTL) | 0 | | | | 0 | | | none | met |
+| logic_reset: unknown outputs after reset in Icarus (RTL) | 0 | | | | 0 | | | none | met |
+| flow_violations: routing and antenna violations of the readout | 0 | | | | 0 | | | none | met |
+| flow_setup: worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | | | | 39.15 | | | | met |
+| flow_hold: worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | | | | 0.107 | | | | met |
 
-The model rows have their bench now (`sunline/model_bench.py`); the rest of `signoff/pending`
-lists every other open item. The two stretch rows on the model, period jitter at 50 pA (an
-estimate from `.noise`) and the located spot centre, are met at every corner in runs outside CI
-(`doc/jitter_centroid.md`). On the schematic, the linearity bench stopped with "timestep too
-small" at ss_cold, so that corner has no schematic figure (`doc/failures.md`).
+Both configurations ended with SIGNOFF PASS in that run. The model, jitter and centroid rows
+are judged on the pixel model with the parameters of the extracted unit, and the logic and flow
+rows on the readout, which has no process corner; their figures stand in the tt column. On the
+schematic, the linearity bench stopped with "timestep too small" at ss_cold, so that corner has
+no schematic figure (`doc/failures.md`). The datasheet, `doc/datasheet.md`, gives the block's
+pins, modes, timing and characteristics with its curves, from the same CI run.
+
+The pixel model (`sunline/pixel_model.py`, the error budget's equations) takes its parameters
+from block runs on the extracted unit at each corner (`sunline/model_bench.py`,
+`benches/model/`), none of which holds a period that it is judged on: the pd capacitance from
+the source current of equal falling and rising ramps across the swing, the leakage from a stair
+of held pd levels, the comparator's delay from voltage ramps at the slopes of 20 nA, 5 nA and
+1 nA, and t_os, its edge and the reset level from the one-shot kicked at 20 nA and at 1 nA. It
+is then judged on photocurrent runs of the same unit at 1 nA and 20 nA. The jitter bench adds a
+`.noise` run of the extracted comparator at its trip point to the reset kTC and the shot noise,
+and says in its output that the figure is an estimate. The centroid bench reads a Gaussian spot
+of 1.5 pitch sigma from first-spike times on the model line with one fixed-seed mismatch draw,
+by a log-parabola through the brightest three pixels; a plain centre of mass is 0.27 pitch off
+on the same line (`doc/jitter_centroid.md`).
 
 The readout's logic rows are judged by `make logic`, which runs the self-checking testbench
-against its reference model and the reset test in Icarus. In a run of `signoff sim
-signoff/sunline.toml logic` at commit 069b777, outside CI, logic.failures and logic.reset_x
-were both 0, in 26 s. With the planted fault timer_not_rearmed the same bench counted 2179
-failures (the faults check alone, run on a copy of the configuration that lists only that
-fault).
+against its reference model (`tb/`) and the reset test in Icarus. The testbench covers the timer
+held high after expiry at tmo_sel 0 to 3, every mode pin changed in every clock of the global
+reset, two pixels firing in one clock at count 2^n - 1, hold in mid-frame with the time-out on,
+and 200 segments of random traffic.
 
 The extracted pixel bench gives the pd capacitance (1.116 pF at tt, 1.219 pF at ss_cold, 1.013 pF
 at ff_hot), the comparator delay at 20 nA (88, 120 and 56 ns), the one-shot time (213, 253 and
@@ -128,10 +150,15 @@ eight pixels that is about 0.1 %, which adds under 0.01 % in root-sum-square to 
 and fails unless the spread grows by 0.4 to 0.6 %. On the extracted array at commit fb79136 the
 spread went from 0.0071 % to 0.4913 %, a shift of 0.484 %.
 
-The planted faults are caught in that CI run: the delay capacitor drawn and netlisted at twice
-its side (`tests/faults/delay_cap_doubled.patch`) by the dead-time row, the timer's threshold
-chain eight strips short by the timeout row, and a gate on the wrong track in the layout script
-by LVS of both drawn cells.
+The planted faults are caught in that CI run (4 of 4 in the line's configuration, 1 of 1 in the
+array's): the delay capacitor drawn and netlisted at twice its side
+(`tests/faults/delay_cap_doubled.patch`) by the dead-time row and by the model's t_os row, the
+timer's threshold chain eight strips short by the timeout row, the timer not re-armed after a
+time-out edge in the readout by the logic bench, and a gate on the wrong track in the layout
+script by LVS of both drawn cells. With the delay capacitor doubled, the model's t_os grew from
+215 to 298 ns to 528 to 702 ns in a faults check of that row alone at commit aa3a68b, outside CI,
+while the model still agreed with the transistors within 0.23 %, because it follows the t_os
+that it measures.
 
 `make crossings` ran the pixel, timeout, settling and leakage benches at the three crossings of
 the specification's ranges at commit e822668 (`doc/corners.md`), on the extracted unit and
@@ -154,8 +181,8 @@ delays. The constraints (`flow/constraint.sdc`) cut the paths into the first flo
 synchroniser of req, tmo and the mode pins, and the paths from rst_n. Every output, rst and
 tstart included, leaves 10 ns of the 50 ns period to what it drives.
 
-The bench `flow` ran `make flow` with two cores at commit fad130c and took 85 s, most of it in
-detailed routing. The readout is 468 cells (109 flops) on a core of about 140 um square, 49 % full.
+The CI run of b992959 gave the figures below. A run of the bench `flow` with two cores at commit
+fad130c, outside CI, gave the same figures and took 85 s, most of it in detailed routing. The readout is 468 cells (109 flops) on a core of about 140 um square, 49 % full.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -172,16 +199,17 @@ an output register to its port.
 `make flow-picture` drew the routed block at the same commit.
 
 `doc/error_budget.md` shares the linearity error and the rate sigma among the pixel's error
-terms, from the CI run above (`make budget`).
+terms, from the CI run of b992959 (`make budget`).
 
-The CI run took 38 minutes (2289 s) on 8 cores, while the `make linearity-array` record held one
-core for the whole run. The two configurations run side by side, and both had more runs than
-cores for most of it. The longest runs were tfns (20 to 23 min a corner), the linearity bench
+The CI run took 43 minutes (2579 s) on 8 cores, while the `make linearity-array` record held one
+core for the whole run: 2196 s for the line's rows and 373 s for its faults, with the array's
+configuration beside them. The two configurations run side by side, and both had more runs than
+cores for most of it. The longest runs are tfns (20 to 23 min a corner), the linearity bench
 (15 min a corner), the mismatch samples (10 to 16 min each) and the array bench (15 min a
-corner). That is over the 30 minutes that CI aims at and under the 45 that it must not pass. The
-line benches are slow because the kit's MOS model needs time steps of at most 100 ns around
-every firing, and pixels that fire close together need a tight truncation tolerance
-(`doc/failures.md`). Each bench's `minutes` is set from this run.
+corner), and the model, jitter and centroid benches add 3 to 5 min each at every corner. That is
+over the 30 minutes that CI aims at and under the 45 that it must not pass. The line benches
+are slow because the kit's MOS model needs time steps of at most 100 ns around every firing, and
+pixels that fire close together need a tight truncation tolerance (`doc/failures.md`).
 
 ## Tools and set-up
 
@@ -211,6 +239,7 @@ and record their figures:
 | `make linearity-array` | the whole extracted array, three periods at 50 pA, tt (hours) | `doc/linearity_array.md` |
 | `make budget` | the error budget from the last sign-off run | `doc/error_budget.md` |
 | `make pictures` | the layout pictures | `doc/*.png` |
+| `make datasheet` | the datasheet and its plots from the last sign-off run | `doc/datasheet.md`, `doc/datasheet_*.png` |
 | `make flow-picture` | the readout flow, then a picture of the routed block | `doc/readout_layout.png` |
 
 ## Layout of the repository
@@ -224,7 +253,7 @@ and record their figures:
 | `tb/` | the readout's self-checking testbench, its reference model and the reset test (`make logic`) |
 | `flow/` | the readout's OpenROAD flow configuration, constraints and report script |
 | `benches/` | ngspice benches, their post scripts, the co-simulation wrapper, the crossings, records and their reports |
-| `sunline/` | measurement code (rates, linearity fit, spread, readout events) and the pixel's error budget |
+| `sunline/` | measurement code (rates, linearity fit, spread, readout events), the pixel's error budget and model, the model's benches, and the datasheet generator |
 | `tests/` | pytest tests of the measurement code and the budget on signals with known answers, test cases, and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review table, failure log, error budget, notes on jitter and spot location, records of corners, crossings and linearity, layout pictures |
+| `doc/` | datasheet, design review table, failure log, error budget, notes on jitter and spot location, records of corners, crossings and linearity, layout pictures |
