@@ -154,7 +154,7 @@ schematic: all
 
 # LINEARITY OF THE WHOLE ARRAY
 # All eight extracted pixels at once, with three whole periods at 50 pA, at tt: a record of
-# about three hours outside CI. A miss of a row still belongs in the record.
+# about two hours outside CI. A miss of a row still belongs in the record.
 LINEARITY_ARRAY := build/signoff/linearity_array
 
 linearity-array: all

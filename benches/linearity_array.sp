@@ -76,7 +76,8 @@ set num_threads=1
 
 * CHECKPOINTS
 * The run takes hours, so req.txt is rewritten every 5 ms of simulated time: a run cut short
-* still leaves the edges it reached.
+* still leaves the edges it reached. The loop's last resume runs to the end, and a resume after
+* that would start the run again from 0.
 let checkpoint = 5m
 stop when time > 5m
 run
@@ -87,8 +88,6 @@ while checkpoint < 28m
   stop when time > $&checkpoint
   resume
 end
-delete all
-resume
 wrdata req.txt v(req0) v(req1) v(req2) v(req3) v(req4) v(req5) v(req6) v(req7)
 .endc
 

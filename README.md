@@ -167,9 +167,16 @@ array. Every row is met there. The req width comes nearest its limit at ff with 
 
 The linearity bench runs one whole period at the three lowest currents, because a run with three
 periods at every corner (`doc/linearity_periods.md`) gave the same rates from the first period
-within 0.01 %. `make linearity-array` runs all eight extracted pixels at once with three whole
-periods at 50 pA; its run, started at commit d3ae2cf on the same cells, had not finished when this was written, so
-it has no record yet.
+within 0.01 %. `make linearity-array` runs all eight extracted pixels at once, with three whole
+periods at 50 pA, and parks pixels 3 to 7 by rst once they have their 20 periods. Its run at
+commit c42a52e reached the end of its 28.5 ms, but a last `resume` in the deck's control loop
+then started the simulation again from 0, so the record (`doc/linearity_array.md`) holds the
+edges of its last checkpoint, the first 25 ms, read by the record's own post script: two whole
+periods at 50 pA and three or more at the other currents. The linearity error of the whole
+array is 1.31 % there, against 1.20 % for one unit at a time in the CI run. The rates agree
+with the unit's within 0.01 % up to 3.6 nA, and the array's are 0.06 % and 0.15 % lower at
+8.5 nA and 20 nA, where the other pixels fire within each period. The loop is mended, and the
+full run was not repeated (`doc/failures.md`).
 
 ### Readout flow
 

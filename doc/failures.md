@@ -156,3 +156,12 @@ go after 25 ns, nearer a firing's overdrive, and t_os reads 248 ns at tt. The re
 against the pixel bench's firing was not traced. The model agreed with the transistors within
 0.25 % with either kick, because the OTA lag that the ramps give takes up part of the
 difference, so the agreement alone could not show the error.
+
+## The whole-array record restarted after its end
+
+`make linearity-array` writes its edges every 5 ms of simulated time from a `stop when` and
+`resume` loop in the deck's control section. Its run at commit c42a52e reached the end of its
+28.5 ms after 1.9 h, and a last `resume` after the loop then started the transient again from 0,
+so the final `wrdata` would have come after a second full run. The record was taken from the
+checkpoint at 25 ms, which holds two whole periods at 50 pA instead of three. The last `resume`
+is gone: the loop's own last `resume` already runs to the end.
