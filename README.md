@@ -104,7 +104,7 @@ Both configurations ended with SIGNOFF PASS in that run. The model, jitter and c
 are judged on the pixel model with the parameters of the extracted unit, and the logic and flow
 rows on the readout, which has no process corner; their figures stand in the tt column. On the
 schematic, the linearity bench stopped with "timestep too small" at ss_cold, so that corner has
-no schematic figure (`doc/failures.md`). The datasheet, `doc/datasheet.md`, gives the block's
+no schematic figure (`doc/failures.md`). The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the block's
 pins, modes, timing and characteristics with its curves, from the same CI run.
 
 The pixel model (`sunline/pixel_model.py`, the error budget's equations) takes its parameters
