@@ -42,14 +42,15 @@ inside the block.
 |---|---|---|---|
 | 1 | 1 | 0 | TFnS with time-out: the frame ends at 2^n_sel grants or 2^tmo_sel timer periods |
 | 1 | 0 | 0 | TFnS: the frame ends at 2^n_sel grants |
-| 0 | 1 | 0 | time-out only: every request is reported until the time-out |
+| 0 | 1 | 0 | time-out only: each pixel is reported once, until 2^tmo_sel timer periods end the frame |
 | 0 | 0 | 0 | free-running: each pixel fires at its own rate and every request is reported |
 | x | x | 1 | hold: every pixel and the timer are held in reset, and the counters are cleared |
 
 The mode pins are sampled at the end of each global reset and hold for the whole frame. A change
 of any mode pin during a frame ends the frame with a global reset, and releasing hold ends like a
-global reset. In the two TFnS modes a granted pixel stays in reset until the frame ends, so each
-pixel is reported at most once a frame and the order of the addresses is the order of brightness.
+global reset. In every mode but free-running a granted pixel stays in reset until the frame
+ends, so each pixel is reported at most once a frame and the order of the addresses is the order
+of brightness.
 
 ## Readout timing
 
