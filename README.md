@@ -175,8 +175,8 @@ edges of its last checkpoint, the first 25 ms, read by the record's own post scr
 periods at 50 pA and three or more at the other currents. The linearity error of the whole
 array is 1.31 % there, against 1.20 % for one unit at a time in the CI run. The rates agree
 with the unit's within 0.01 % up to 1.5 nA, and the array's are 0.02 %, 0.06 % and 0.15 % lower
-at 3.6 nA, 8.5 nA and 20 nA; the cause was not looked into. The loop is mended, and the
-full run was not repeated (`doc/failures.md`).
+at 3.6 nA, 8.5 nA and 20 nA; the cause was not looked into. The loop is mended. The second
+pass was not waited for, and the run was not repeated with the mended deck (`doc/failures.md`).
 
 ### Readout flow
 

@@ -162,6 +162,7 @@ difference, so the agreement alone could not show the error.
 `make linearity-array` writes its edges every 5 ms of simulated time from a `stop when` and
 `resume` loop in the deck's control section. Its run at commit c42a52e reached the end of its
 28.5 ms after 1.9 h, and a last `resume` after the loop then started the transient again from 0,
-so the final `wrdata` would have come after a second full run. The record was taken from the
-checkpoint at 25 ms, which holds two whole periods at 50 pA instead of three. The last `resume`
+so the final `wrdata` would have come after a second full run. The second pass was not waited
+for, and the record was taken from the checkpoint at 25 ms, which holds two whole periods at
+50 pA instead of three. The last `resume`
 is gone: the loop's own last `resume` already runs to the end.
