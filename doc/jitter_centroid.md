@@ -27,7 +27,9 @@ sqrt(2) σ_v / ΔV, and 50 pA enters only through the band's lower edge and the 
 
 The noise deck (`benches/comparator_noise.sp`) holds pd with a source at the comparator's trip
 point from the block runs, with rst tied to vdd so that the one-shot's pulse stays low. Bench
-currents into diodes of the reference's output sizes give nbias and pbias. The output noise of
+currents into diodes of the reference's output sizes give nbias and pbias. These are ideal
+sources, as is the supply, so the line's reference and its noise are not in this run, and
+`signoff/pending` lists it (jitter_bias). The output noise of
 the OTA is integrated from 1/T to 1 GHz and divided by the OTA's low-frequency gain. The run
 fails unless:
 
