@@ -53,6 +53,7 @@ Xin_tmo tmo_in tmo vdd 0 sg13g2_buf_1
 .tran 1u 1.45m
 
 .control
+set num_threads=1
 run
 wrdata pd.txt v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
 meas tran fired0 max v(req0) from=45u to=1.45m

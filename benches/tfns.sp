@@ -87,6 +87,7 @@ Xout_tstart tstart tstart_out vdd 0 sg13g2_buf_2
 * The run stops at the global reset that follows the dark frame's time-out, which is the last
 * event the bench checks, so the line is not simulated further than needed.
 .control
+set num_threads=1
 stop when time > 250u when v(rst0) > 0.5
 run
 .endc

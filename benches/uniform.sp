@@ -64,6 +64,7 @@ Xin_tmo tmo_in tmo vdd 0 sg13g2_buf_1
 .tran 100n 640u 0 100n
 
 .control
+set num_threads=1
 run
 let line_current = i(vline) + i(vibias)
 wrdata req.txt v(req0) v(req1) v(req2) v(req3) v(req4) v(req5) v(req6) v(req7) line_current
