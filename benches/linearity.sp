@@ -30,10 +30,13 @@ Xwire_req req 0 cparasitic C=30f
 
 * CURRENTS
 * Pixel i of the line sees 50 pA * 400^(i/7). The three lowest currents run one whole period at
-* the slowest corner: a run with three at every corner (doc/linearity_periods.md) gave the same
-* rates from the first period as from all three, within 0.01 %. The others hold three whole
-* periods, or twenty where they are short.
+* the slowest corner (ss_cold): a run with three at every corner (doc/linearity_periods.md) gave
+* the same rates from the first period as from all three, within 0.01 %. The others hold three
+* whole periods at ss_cold; in the sign-off run of b992959, which held twenty at 1.5 nA and
+* above, the first period's rate and the first three's were within 0.005 % of the twenty's at
+* every corner, as the period is set by the charge, not by where the step control falls.
 .control
+set num_threads=1
 alterparam iph_test = 50p
 reset
 tran 100n 13.1m 0 100n
@@ -52,19 +55,19 @@ tran 100n 3m 0 100n
 wrdata req3.txt v(req)
 alterparam iph_test = 1.534n
 reset
-tran 100n 6.9m 0 100n
+tran 100n 1.25m 0 100n
 wrdata req4.txt v(req)
 alterparam iph_test = 3.611n
 reset
-tran 100n 3m 0 100n
+tran 100n 580u 0 100n
 wrdata req5.txt v(req)
 alterparam iph_test = 8.498n
 reset
-tran 100n 1.3m 0 100n
+tran 100n 300u 0 100n
 wrdata req6.txt v(req)
 alterparam iph_test = 20n
 reset
-tran 100n 580u 0 100n
+tran 100n 180u 0 100n
 wrdata req7.txt v(req)
 .endc
 

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sunline.measure import format_figure, linearity_error_pct, rate, read_columns, rising_edges, spice_number  # noqa: E402
 
-PERIODS = 20
+PERIODS = 3  # whole periods averaged at most, the deck's run lengths hold three at ss_cold
 
 
 def main():
