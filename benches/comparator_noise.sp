@@ -4,16 +4,17 @@ sunline comparator noise: input-referred noise of the extracted pixel's comparat
 .param trip_above_vref = 3m
 
 * SUPPLY, VREF AND BIAS
-Vsupply vdd 0 {vdd}
-Vvref vref_source 0 {vdd - 0.4}
+* The line's reference biases the comparator through the line's bias wire loads, so that its
+* noise reaches the OTA as it does in the line. The reference's operating point at full supply
+* does not converge at ss_cold or ff_hot, so the jitter command first runs this deck as a
+* transient from a supply ramp (the pwl values) and gives .noise the state that it ends in as
+* .nodeset lines; .noise itself takes the dc values.
+Vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+Vvref vref_source 0 dc {vdd - 0.4} pwl(0 0 10u {vdd - 0.4})
 Rvref vref_source vref 1k
 Cvref vref 0 20p
-
-* Bench currents into diodes of the reference's output sizes stand in for the line's reference.
-Inbias vdd nbias 100n
-Xnbias nbias nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-Ipbias pbias 0 100n
-Xpbias pbias pbias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
+Xref vdd 0 nbias pbias ibias_meter reference
+Vibias vdd ibias_meter 0
 Xwire_nbias nbias 0 cparasitic C=45f
 Xwire_pbias pbias vdd cparasitic C=40f
 
@@ -32,7 +33,9 @@ Xw req 0 cparasitic C=21f
 set num_threads=1
 
 * TRANSFER AROUND THE TRIP POINT
+* The bias that .noise finds is printed, for the jitter command to hold it against the transient's.
 op
+print v(nbias) v(pbias)
 let low = v(pd) - 20m
 let high = v(pd) + 20m
 dc Vpd $&low $&high 0.2m

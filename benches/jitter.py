@@ -22,7 +22,12 @@ def main():
     # COMPARATOR NOISE AT THE TRIP POINT
     deck = jitter.noise_deck(DECK.read_text(), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"),
                              -parameters.trip_offset)
+    # The reference's operating point comes from a transient from the supply ramp.
+    jitter.run_deck(jitter.bias_deck(deck), folder, "comparator_bias")
+    voltages = jitter.last_node_voltages((folder / "bias.raw").read_text())
+    deck = jitter.with_nodesets(deck, voltages)
     log = jitter.run_deck(deck, folder, "comparator_noise")
+    jitter.check_bias(log, voltages)
     if "Using SPARSE" not in log:
         raise MeasureError("the noise run did not report the Sparse solver, on which its figures were checked")
     spectrum = read_columns(folder / "spectrum.txt", ["output", "input"])

@@ -121,6 +121,92 @@ def period_jitter(current, p, comparator_rms, celsius):
         shot=model.integration_time(current, p) * shot_fraction(charge) / period)
 
 
+# OPERATING POINT FROM A TRANSIENT
+
+# The noise deck's own .control block is replaced by this one for the first run: the circuit
+# starts from the pwl supply ramp, and the last point of the transient is written out.
+BIAS_CONTROL = """.control
+set num_threads=1
+set filetype=ascii
+tran 100n 100u 99.9u
+write bias.raw
+.endc
+"""
+NODE_NAME = re.compile(r"^[A-Za-z0-9_.\[\]<>:]+$")
+
+
+def bias_deck(deck):
+    """The deck with its .control block swapped for the transient that finds the operating point."""
+    start, end = deck.find("\n.control\n"), deck.find("\n.endc\n")
+    if start < 0 or end < start:
+        raise MeasureError("the noise deck has no .control block to swap for the bias transient")
+    return deck[:start + 1] + BIAS_CONTROL + deck[end + len("\n.endc\n"):]
+
+
+def last_node_voltages(raw):
+    """Node voltages at the last point of an ascii raw file, by node name.
+
+    ngspice names a node v(name) or name. Branch currents and the devices' own internal nodes
+    (names with '#') are left out: .nodeset takes circuit nodes only.
+    """
+    lines = raw.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError("the bias run's raw file has no variable count, variable list or values") from None
+    variables = [line.split() for line in lines[start:start + count]]
+    if len(variables) != count or any(len(fields) < 3 for fields in variables):
+        raise MeasureError("the bias run's raw file lists fewer variables than it counts")
+    numbers = " ".join(lines[values_at:]).split()
+    if not numbers or len(numbers) % (count + 1):
+        raise MeasureError("the bias run's raw file holds a partial point")
+    last = numbers[-count:]
+    try:
+        values = [float(word) for word in last]
+    except ValueError:
+        raise MeasureError("the bias run's raw file holds a value that is not a number") from None
+    voltages = {}
+    for (_, name, kind, *_), value in zip(variables, values):
+        name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if kind == "voltage" and "#" not in name and NODE_NAME.match(name):
+            voltages[name] = value
+    if not voltages:
+        raise MeasureError("the bias run's raw file holds no node voltage")
+    return voltages
+
+
+def with_nodesets(deck, voltages):
+    """The deck with a .nodeset line for every node, placed before its .control block."""
+    at = deck.find("\n.control\n")
+    if at < 0:
+        raise MeasureError("the noise deck has no .control block")
+    lines = "".join(f".nodeset v({name})={value:.9g}\n" for name, value in sorted(voltages.items()))
+    return (deck[:at + 1] + "* OPERATING POINT, from the last point of the bias transient\n" + lines
+            + deck[at + 1:])
+
+
+BIAS_TOLERANCE = 1e-3   # V, how far the noise run's bias may lie from the transient's end
+
+
+def check_bias(log, voltages, nodes=("nbias", "pbias")):
+    """Fails unless the noise run's printed operating point holds each bias node where the transient left it.
+
+    ngspice may still step its sources from the .nodeset guess, and a reference can come to
+    rest in its off state, so the state it lands in is checked.
+    """
+    for node in nodes:
+        found = re.findall(rf"(?m)^v\({re.escape(node)}\) = (\S+)$", log)
+        if len(found) != 1:
+            raise MeasureError(f"the noise run printed v({node}) {len(found)} times, not once")
+        if node not in voltages:
+            raise MeasureError(f"the bias transient holds no voltage of {node}")
+        if abs(float(found[0]) - voltages[node]) > BIAS_TOLERANCE:
+            raise MeasureError(f"the noise run's operating point has {node} at {float(found[0]):.4f} V, "
+                               f"not at the {voltages[node]:.4f} V that the transient ends at")
+
+
 # NGSPICE RUN
 
 def noise_deck(deck, header, netlist, trip_above_vref):

@@ -154,3 +154,61 @@ def test_noise_deck_sets_the_trip_point_and_includes_the_corner():
 def test_noise_deck_without_its_trip_point_fails():
     with pytest.raises(MeasureError):
         jitter.noise_deck("title\nVpd pd 0 dc 0.8 ac 1\n.end\n", "header.spice", "cells.spice", 3e-3)
+
+
+# OPERATING POINT FROM A TRANSIENT
+
+RAW = """Title: bias
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tvdd\tvoltage
+\t2\tv(xdut.net3)\tvoltage
+\t3\tv(n.xref.xm1.n#int)\tvoltage
+\t4\tvsupply#branch\tcurrent
+Values:
+ 0\t9.990000000000000e-05
+\t1.200000000000000e+00
+\t4.100000000000000e-01
+\t3.000000000000000e-01
+\t-1.000000000000000e-06
+ 1\t1.000000000000000e-04
+\t1.200000000000000e+00
+\t4.200000000000000e-01
+\t3.100000000000000e-01
+\t-1.100000000000000e-06
+"""
+
+
+def test_last_point_gives_the_circuit_nodes():
+    assert jitter.last_node_voltages(RAW) == {"vdd": 1.2, "xdut.net3": 0.42}
+
+
+def test_raw_file_cut_in_a_point_fails():
+    with pytest.raises(MeasureError):
+        jitter.last_node_voltages(RAW.rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(MeasureError):
+        jitter.last_node_voltages("Title: bias\nValues:\n")
+
+
+def test_bias_deck_swaps_the_control_block_and_nodesets_precede_it():
+    deck = "title\nV1 a 0 dc 1 pwl(0 0 1u 1)\n.control\nnoise v(a) V1 dec 1 1 10\n.endc\n.end\n"
+    bias = jitter.bias_deck(deck)
+    assert "noise" not in bias and "write bias.raw" in bias and bias.endswith(".endc\n.end\n")
+    text = jitter.with_nodesets(deck, {"a": 0.5})
+    assert text.index(".nodeset v(a)=0.5") < text.index(".control")
+    with pytest.raises(MeasureError):
+        jitter.bias_deck("title\nV1 a 0 1\n.end\n")
+
+
+def test_bias_of_the_noise_run_is_held_against_the_transient():
+    voltages = {"nbias": 0.2783, "pbias": 0.6508}
+    jitter.check_bias("v(nbias) = 2.783164e-01\nv(pbias) = 6.508054e-01\n", voltages)
+    with pytest.raises(MeasureError):
+        jitter.check_bias("v(nbias) = 1.0e-03\nv(pbias) = 6.508054e-01\n", voltages)
+    with pytest.raises(MeasureError):
+        jitter.check_bias("v(pbias) = 6.508054e-01\n", voltages)

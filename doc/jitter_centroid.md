@@ -26,22 +26,25 @@ Note that every share is nearly independent of the current: the comparator's par
 sqrt(2) σ_v / ΔV, and 50 pA enters only through the band's lower edge and the dead time.
 
 The noise deck (`benches/comparator_noise.sp`) holds pd with a source at the comparator's trip
-point from the block runs, with rst tied to vdd so that the one-shot's pulse stays low. Bench
-currents into diodes of the reference's output sizes give nbias and pbias. These are ideal
-sources, as is the supply, so the line's reference and its noise are not in this run, and
-`signoff/pending` lists it (jitter_bias). The output noise of
-the OTA is integrated from 1/T to 1 GHz and divided by the OTA's low-frequency gain. The run
-fails unless:
+point from the block runs, with rst tied to vdd so that the one-shot's pulse stays low. The
+line's reference (schematic) gives nbias and pbias through the line's bias wire loads, so its
+noise reaches the OTA's tail and loads as in the line; the supply is an ideal source. The
+reference's operating point at full supply does not converge at ss_cold or ff_hot, so the
+command first runs the same circuit as a 100 µs transient from a supply ramp and hands its last
+point to `.noise` as `.nodeset` lines. The output noise of the OTA is integrated from 1/T to
+1 GHz and divided by the OTA's low-frequency gain. The run fails unless:
 
 - ngspice reports no error and names the Sparse solver, which the sign-off header leaves as the
   default;
+- the operating point that `.noise` finds holds nbias and pbias within 1 mV of the transient's
+  last point (ngspice may still step its sources from the `.nodeset` guess);
 - the spectrum starts below 1/T and ends where the gain has fallen to under a hundredth of its
   low-frequency value;
 - the gain at the bias is at least half the OTA's peak gain in a DC sweep of ±20 mV around it.
 
 The noise is taken before the starved inverter. The inverter's pole narrows the band, so the
-comparator's part is an upper bound. The bench's bias diodes and the 1 kΩ vref source resistance
-are in the run, and their noise is included.
+comparator's part is an upper bound. The reference and the 1 kΩ vref source resistance are in
+the run, and their noise is included.
 
 Left out of the estimate:
 
