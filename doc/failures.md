@@ -166,3 +166,12 @@ so the final `wrdata` would have come after a second full run. The second pass w
 for, and the record was taken from the checkpoint at 25 ms, which holds two whole periods at
 50 pA instead of three. The last `resume`
 is gone: the loop's own last `resume` already runs to the end.
+
+## The line benches ran on two cores each
+
+The tfns, linearity, mismatch, power and leakage decks did not set `num_threads`, so ngspice
+ran each on its OpenMP default of two threads. A sign-off run at -j 8 beside the array's
+configuration at -j 3 then asked for about twenty cores on eight, and the CI run of b992959 took
+43 minutes. A 150 µs cut of one mismatch sample took 242 s of CPU on one thread and 316 s on two
+(160 s wall), so the second thread bought a shorter wall time at a quarter more CPU, which a full
+machine cannot give. Every deck now sets `num_threads=1`.

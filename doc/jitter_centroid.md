@@ -86,17 +86,22 @@ Left out of the scan:
 
 ## Results
 
-The figures come from `signoff sim signoff/sunline.toml jitter --corner CORNER` and the same for
-centroid, one corner at a time, at commit 01133d0, outside CI. Both rows are met at every corner.
+The jitter figures come from `signoff sim signoff/sunline.toml jitter --corner tt,ss_cold,ff_hot -j 3`
+at commit 25fa60a, with the line's reference biasing the comparator; the centroid figures from
+`signoff sim signoff/sunline.toml centroid --corner CORNER`, one corner at a time, at commit
+01133d0. Both runs were outside CI. Both rows are met at every corner. With bench currents into
+diodes in place of the reference (commit 01133d0), the comparator noise read 209.1, 191.7 and
+237.2 µV, within 1.1 % of the figures with the reference. These runs do not separate the
+reference's own noise from the change of bias that it brings.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| jitter.rms_pct | 0.5 % | 0.0975 | 0.0902 | 0.1106 |
-| comparator_pct | | 0.0754 | 0.0682 | 0.0893 |
+| jitter.rms_pct | 0.5 % | 0.0972 | 0.0901 | 0.1099 |
+| comparator_pct | | 0.0750 | 0.0681 | 0.0884 |
 | ktc_pct | | 0.0155 | 0.0140 | 0.0182 |
 | shot_pct | | 0.0598 | 0.0573 | 0.0627 |
-| comparator noise at pd (uV rms) | | 209.1 | 191.7 | 237.2 |
-| OTA gain at the trip point | | 24.0 | 26.0 | 21.4 |
+| comparator noise at pd (uV rms) | | 207.9 | 191.4 | 234.7 |
+| OTA gain at the trip point | | 24.1 | 26.3 | 21.2 |
 | pd above vref at the trip point (mV) | | 2.58 | 2.23 | 3.12 |
 | period at 50 pA (ms) | | 8.73 | 9.66 | 7.96 |
 | centroid.error_pitch | 0.25 pitch | 0.0398 | 0.0405 | 0.0389 |
@@ -105,4 +110,5 @@ centroid, one corner at a time, at commit 01133d0, outside CI. Both rows are met
 
 Each run took 2 to 4.5 minutes, nearly all of it the model's block runs. The slowest were jitter
 and centroid at ff_hot (255 s and 249 s, each beside the other on a second core), which set the
-benches' `minutes`.
+benches' `minutes`. The jitter run with the reference's bias transient took 344 s for its three
+corners side by side.
