@@ -128,7 +128,7 @@ def period_jitter(current, p, comparator_rms, celsius):
 BIAS_CONTROL = """.control
 set num_threads=1
 set filetype=ascii
-tran 100n 100u 99.9u
+tran 100n 100u 99.9u 100n
 write bias.raw
 .endc
 """

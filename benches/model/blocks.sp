@@ -17,24 +17,39 @@ Xrst rst release vdd 0 sg13g2_buf_2
 
 * COMPARATOR RAMPS
 * pd steps to 25 mV above vref, rests 2 us at least, and falls through vref at the slope of
-* 20 nA, 5 nA or 1 nA on 1.1 pF. Once past, it returns to vdd so that the one-shot ends. The
-* ramps overlap, but no two firings of the deck come within 4 us of each other.
+* 20 nA, 5 nA or 1 nA on 1.1 pF. The first rise of req latches a node (done) that switches the
+* ramp's drive to vdd within about 50 ns, so each ramp gives one firing: held below vref, the
+* pixel would fire again at every end of its one-shot, and those firings, which the model does
+* not read, took three quarters of the deck's time steps. The ramps overlap, but no two
+* firings of the deck come within 4 us of each other.
 .param fast = 18k medium = 4.5k slow = 0.9k
 Vfast fast_source 0 pwl(0 0 10u {vdd} 26u {vdd} 27u {vdd - 0.375} 39u {vdd - 0.375} {39u + 0.05 / fast} {vdd - 0.425}
 + {40u + 0.05 / fast} {vdd - 0.425} {41u + 0.05 / fast} {vdd})
-Rfast fast_source pd_fast 1k
+Bfast fast_drive 0 V = v(fast_source) + (v(vdd) - v(fast_source)) * 0.5 * (1 + tanh((v(fast_done) - 0.5) / 50m))
+Rfast fast_drive pd_fast 1k
+Bfast_done 0 fast_done I = 10u * 0.5 * (1 + tanh((v(req_fast) - 0.5) / 20m))
+Cfast_done fast_done 0 1p
+Rfast_done fast_done 0 1g
 Xpd_fast pd_fast 0 photodiode iph=0
 Xfast vdd 0 vref nbias pbias pd_fast rst req_fast pixel
 Xin_fast req_fast_in req_fast vdd 0 sg13g2_buf_1
 Vmedium medium_source 0 pwl(0 0 10u {vdd} 26u {vdd} 27u {vdd - 0.375} 30u {vdd - 0.375} {30u + 0.05 / medium} {vdd - 0.425}
 + {31u + 0.05 / medium} {vdd - 0.425} {32u + 0.05 / medium} {vdd})
-Rmedium medium_source pd_medium 1k
+Bmedium medium_drive 0 V = v(medium_source) + (v(vdd) - v(medium_source)) * 0.5 * (1 + tanh((v(medium_done) - 0.5) / 50m))
+Rmedium medium_drive pd_medium 1k
+Bmedium_done 0 medium_done I = 10u * 0.5 * (1 + tanh((v(req_medium) - 0.5) / 20m))
+Cmedium_done medium_done 0 1p
+Rmedium_done medium_done 0 1g
 Xpd_medium pd_medium 0 photodiode iph=0
 Xmedium vdd 0 vref nbias pbias pd_medium rst req_medium pixel
 Xin_medium req_medium_in req_medium vdd 0 sg13g2_buf_1
 Vslow slow_source 0 pwl(0 0 10u {vdd} 26u {vdd} 27u {vdd - 0.375} 29u {vdd - 0.375} {29u + 0.05 / slow} {vdd - 0.425}
 + {30u + 0.05 / slow} {vdd - 0.425} {31u + 0.05 / slow} {vdd})
-Rslow slow_source pd_slow 1k
+Bslow slow_drive 0 V = v(slow_source) + (v(vdd) - v(slow_source)) * 0.5 * (1 + tanh((v(slow_done) - 0.5) / 50m))
+Rslow slow_drive pd_slow 1k
+Bslow_done 0 slow_done I = 10u * 0.5 * (1 + tanh((v(req_slow) - 0.5) / 20m))
+Cslow_done slow_done 0 1p
+Rslow_done slow_done 0 1g
 Xpd_slow pd_slow 0 photodiode iph=0
 Xslow vdd 0 vref nbias pbias pd_slow rst req_slow pixel
 Xin_slow req_slow_in req_slow vdd 0 sg13g2_buf_1
