@@ -110,5 +110,9 @@ reference's own noise from the change of bias that it brings.
 
 Each run took 2 to 4.5 minutes, nearly all of it the model's block runs. The slowest were jitter
 and centroid at ff_hot (255 s and 249 s, each beside the other on a second core), which set the
-benches' `minutes`. The jitter run with the reference's bias transient took 344 s for its three
-corners side by side.
+benches' `minutes` then. The jitter run with the reference's bias transient took 344 s for its
+three corners side by side. At commit 5ff4176, where each ramp pixel of the model's block deck
+fires once (`doc/failures.md`) and the bias transient steps at 100 ns, the same three-corner runs
+took 87 s for jitter and 89 s for centroid, and every figure of the table was unchanged in its
+fourth digit (jitter.rms_pct 0.0972, 0.0901, 0.1099; centroid.error_pitch 0.0398, 0.0405,
+0.0389).
