@@ -169,14 +169,12 @@ The linearity bench runs one whole period at the three lowest currents, because 
 periods at every corner (`doc/linearity_periods.md`) gave the same rates from the first period
 within 0.01 %. `make linearity-array` runs all eight extracted pixels at once, with three whole
 periods at 50 pA, and parks pixels 3 to 7 by rst once they have their 20 periods. Its run at
-commit c42a52e reached the end of its 28.5 ms, but a last `resume` in the deck's control loop
-then started the simulation again from 0, so the record (`doc/linearity_array.md`) holds the
-edges of its last checkpoint, the first 25 ms, read by the record's own post script: two whole
-periods at 50 pA and three or more at the other currents. The linearity error of the whole
-array is 1.31 % there, against 1.20 % for one unit at a time in the CI run. The rates agree
-with the unit's within 0.01 % up to 1.5 nA, and the array's are 0.02 %, 0.06 % and 0.15 % lower
-at 3.6 nA, 8.5 nA and 20 nA; the cause was not looked into. The loop is mended. The second
-pass was not waited for, and the run was not repeated with the mended deck (`doc/failures.md`).
+commit f1c03c5, with the control loop mended (`doc/failures.md`), reached the end of its
+28.5 ms in 1.9 h on one core and holds three whole periods at 50 pA
+(`doc/linearity_array.md`). The linearity error of the whole array is 1.31 % there, against
+1.20 % for one unit at a time at tt. The rates agree with the unit's within 0.01 % up to 1.5 nA,
+and the array's are 0.02 %, 0.06 % and 0.15 % lower at 3.6 nA, 8.5 nA and 20 nA; the cause was
+not looked into.
 
 ### Readout flow
 

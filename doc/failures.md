@@ -164,8 +164,9 @@ difference, so the agreement alone could not show the error.
 28.5 ms after 1.9 h, and a last `resume` after the loop then started the transient again from 0,
 so the final `wrdata` would have come after a second full run. The second pass was not waited
 for, and the record was taken from the checkpoint at 25 ms, which holds two whole periods at
-50 pA instead of three. The last `resume`
-is gone: the loop's own last `resume` already runs to the end.
+50 pA instead of three. The last `resume` is gone: the loop's own last `resume` already runs
+to the end. The run at commit f1c03c5 ended after its 28.5 ms with three whole periods at
+50 pA and an error of 1.31 %, as the 25 ms checkpoint had given.
 
 ## The line benches ran on two cores each
 
