@@ -109,10 +109,12 @@ The last column says what covers each case now, and what is still pending, with 
      - The 24 ms linearity run holds about 1,900 spikes (5 to 13 min a corner), and the
        co-simulated tfns run was not budgeted.
      - medium
-     - Linearity runs one pixel at a time for at most twenty periods, and tfns stops after its
-       last check. Both turned out slower than budgeted (10 to 11 and 14 min a corner in the
-       CI run of commit eb5b77d), because the kit's MOS model needs 100 ns steps around every
-       firing. The uniform bench starts its pixels near threshold, so its run is 640 us.
+     - Linearity runs one pixel at a time for one whole period at the three lowest currents
+       and three at the others, and tfns stops after its last check. Both turned out slower
+       than budgeted (10 to 11 and 14 min a corner in the CI run of commit eb5b77d), because
+       the kit's MOS model needs 100 ns steps around every firing; in the CI run of dad12ed
+       they took 8 and 15.5 to 17 min a corner. The uniform bench starts its pixels near
+       threshold, so its run is 640 us.
      - CI wall time recorded in the README; bench minutes in the sign-off configuration.
    * - S1
      - The leakage bench could read the slope where the reset switch has almost no voltage
@@ -206,5 +208,5 @@ measured rows, the failure log and the sign-off configuration. Each case changed
      - Each bench's ``minutes`` from its measured extracted run; simulated time cut, never
        coverage; faults aimed at the shortest bench that catches them; long records as make
        targets.
-     - CI wall time in the README (43 min in the CI run of b992959, with the model's benches,
-       over the aim of 30 and under 45); bench minutes in the sign-off configurations.
+     - CI wall time in the README (31 min in the CI run of dad12ed, just over the aim of 30
+       and under 45); bench minutes in the sign-off configurations.

@@ -69,7 +69,7 @@ the unit, with every terminal on its rail. `make pictures` draws both pictures w
 
 ## Results
 
-Extracted figures come from the CI run `.ci/run` of commit b992959 on a clean clone with
+Extracted figures come from the CI run `.ci/run` of commit dad12ed on a clean clone with
 an empty HOME, on 2026-12-22. They simulate the extracted pixel array (line benches) or the
 extracted unit (pixel and linearity benches), with the reference and the timer schematic; the
 timeout, settling and startup rows are judged on the schematic, as specified. Schematic
@@ -90,9 +90,9 @@ at the worst corner.
 | pixel req width (project's own) | at least 120 ns | 165 | 173 | 147 | 212 | 253 | 186 | 55 % | met |
 | pixel dead time at 20 nA (project's own) | at most 500 ns | 211 | 236 | 164 | 339 | 413 | 274 | 17 % | met |
 | pixel fires from a start below vref (project's own) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | none | met |
-| model: model against transistor rates at 1 nA and 20 nA | 2 % | | | | 0.20 | 0.16 | 0.25 | 88 % | met |
-| model t_os, the one-shot triggered directly (project's own) | at most 380 ns | | | | 248 | 298 | 215 | 21 % | met |
-| jitter: rms period jitter at 50 pA, an estimate (stretch) | 0.5 % | | | | 0.098 | 0.090 | 0.111 | 78 % | met |
+| model: model against transistor rates at 1 nA and 20 nA | 2 % | | | | 0.20 | 0.16 | 0.24 | 88 % | met |
+| model t_os, the one-shot triggered directly (project's own) | at most 380 ns | | | | 247 | 297 | 214 | 22 % | met |
+| jitter: rms period jitter at 50 pA, an estimate (stretch) | 0.5 % | | | | 0.097 | 0.090 | 0.110 | 78 % | met |
 | centroid: located spot centre, first eight spikes (stretch) | 0.25 pitch | | | | 0.040 | 0.041 | 0.039 | 84 % | met |
 | logic_bench: failures of the self-checking readout bench (RTL) | 0 | | | | 0 | | | none | met |
 | logic_reset: unknown outputs after reset in Icarus (RTL) | 0 | | | | 0 | | | none | met |
@@ -114,8 +114,9 @@ the source current of equal falling and rising ramps across the swing, the leaka
 of held pd levels, the comparator's delay from voltage ramps at the slopes of 20 nA, 5 nA and
 1 nA, and t_os, its edge and the reset level from the one-shot kicked at 20 nA and at 1 nA. It
 is then judged on photocurrent runs of the same unit at 1 nA and 20 nA. The jitter bench adds a
-`.noise` run of the extracted comparator at its trip point to the reset kTC and the shot noise,
-and says in its output that the figure is an estimate. The centroid bench reads a Gaussian spot
+`.noise` run of the extracted comparator at its trip point, biased by the line's reference from
+the state that a supply-ramp transient ends in, to the reset kTC and the shot noise, and says in
+its output that the figure is an estimate. The centroid bench reads a Gaussian spot
 of 1.5 pitch sigma from first-spike times on the model line with one fixed-seed mismatch draw,
 by a log-parabola through the brightest three pixels; a plain centre of mass is 0.27 pitch off
 on the same line (`doc/jitter_centroid.md`).
@@ -186,7 +187,7 @@ delays. The constraints (`flow/constraint.sdc`) cut the paths into the first flo
 synchroniser of req, tmo and the mode pins, and the paths from rst_n. Every output, rst and
 tstart included, leaves 10 ns of the 50 ns period to what it drives.
 
-The CI run of b992959 gave the figures below. A run of the bench `flow` with two cores at commit
+The CI run of dad12ed gave the figures below. A run of the bench `flow` with two cores at commit
 fad130c, outside CI, gave the same figures and took 85 s, most of it in detailed routing. The readout is 468 cells (109 flops) on a core of about 140 um square, 49 % full.
 
 | Row | Limit | Figure | Status |
@@ -204,17 +205,20 @@ an output register to its port.
 `make flow-picture` drew the routed block at the same commit.
 
 `doc/error_budget.md` shares the linearity error and the rate sigma among the pixel's error
-terms, from the CI run of b992959 (`make budget`).
+terms, from the CI run of dad12ed (`make budget`).
 
-The CI run took 43 minutes (2579 s) on 8 cores, while the `make linearity-array` record held one
-core for the whole run: 2196 s for the line's rows and 373 s for its faults, with the array's
-configuration beside them. The two configurations run side by side, and both had more runs than
-cores for most of it. The longest runs are tfns (20 to 23 min a corner), the linearity bench
-(15 min a corner), the mismatch samples (10 to 16 min each) and the array bench (15 min a
-corner), and the model, jitter and centroid benches add 3 to 5 min each at every corner. That is
-over the 30 minutes that CI aims at and under the 45 that it must not pass. The line benches
-are slow because the kit's MOS model needs time steps of at most 100 ns around every firing, and
-pixels that fire close together need a tight truncation tolerance (`doc/failures.md`).
+The CI run of dad12ed took 31 minutes (1865 s) on 8 cores, with nothing else running: 1600 s
+for the line's rows and 254 s for its faults, with the array's configuration (700 s) beside
+them. The two configurations run side by side and had more runs than cores for most of it. The
+longest runs are tfns (15.5 to 17 min a corner), the mismatch samples (8 to 13 min each), the
+array bench (10 to 12 min a corner) and the linearity bench (8 min a corner); the model, jitter
+and centroid benches take 1 to 2 min at each corner. That is just over the 30 minutes that CI
+aims at and under the 45 that it must not pass. The run before it, at 0ea5416, took 2389 s with
+the `make linearity-array` record holding one core, and the one at b992959 2579 s, beside an
+earlier run of that record, when the line benches still ran two threads each and the model's
+ramp pixels fired many times (`doc/failures.md`). The line benches are slow because the kit's MOS model needs time steps of
+at most 100 ns around every firing, and pixels that fire close together need a tight truncation
+tolerance (`doc/failures.md`): each firing of the line takes about 1,500 time steps.
 
 ## Tools and set-up
 
