@@ -153,7 +153,17 @@ firing of the pixel bench (`signoff sim` runs of the model bench, outside CI). T
 down after the comparator had tripped, and the deep overdrive slewed the OTA to its rail, so its
 recovery, which the one-shot waits for, took longer. The kick now stops 3 mV below vref and lets
 go after 25 ns, nearer a firing's overdrive, and t_os reads 248 ns at tt. The remaining 35 ns
-against the pixel bench's firing was not traced. The model agreed with the transistors within
+against the pixel bench's firing (213 ns) was traced later in scratch runs at tt outside CI,
+which saved the one-shot's nodes in the pixel bench and in a copy of the block deck with the
+20 nA kick moved from 2 us to 6 us after the release (t_os 247.4 ns there, against 252.8 ns).
+In both, the pulse ends on the delay chain, not on the comparator, but the delay capacitor only
+starts to charge once `fired` falls, that is once the comparator has recovered: 32.8 ns after
+req rose in the kick against 11.5 ns in the firing, because the kick leaves pd 5.5 mV below the
+trip point and the OTA's output 60 mV lower when the switch closes. That accounts for 21 ns; the
+delay node then took 9.5 ns longer to reach vdd/2 in the kick, which was not traced further.
+Kicks to 1 mV and 0 mV below vref (instead of 3 mV) gave 241 and 238 ns. So t_os as the
+one-shot's own delay is about 200 ns, and what a firing adds to it, the comparator's recovery,
+grows with the overdrive. The model agreed with the transistors within
 0.25 % with either kick, because the OTA lag that the ramps give takes up part of the
 difference, so the agreement alone could not show the error.
 
