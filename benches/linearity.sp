@@ -34,7 +34,7 @@ Xwire_req req 0 cparasitic C=30f
 * the same rates from the first period as from all three, within 0.01 %. The others hold three
 * whole periods at ss_cold; in the sign-off run of b992959, which held twenty at 1.5 nA and
 * above, the first period's rate and the first three's were within 0.005 % of the twenty's at
-* every corner, as the period is set by the charge, not by where the step control falls.
+* every corner.
 .control
 set num_threads=1
 alterparam iph_test = 50p

@@ -173,7 +173,7 @@ periods at 50 pA, and parks pixels 3 to 7 by rst once they have their 20 periods
 commit f1c03c5, with the control loop mended (`doc/failures.md`), reached the end of its
 28.5 ms in 1.9 h on one core and holds three whole periods at 50 pA
 (`doc/linearity_array.md`). The linearity error of the whole array is 1.31 % there, against
-1.20 % for one unit at a time at tt. The rates agree with the unit's within 0.01 % up to 1.5 nA,
+1.20 % for one unit at a time at tt in the CI run of dad12ed. The rates agree with the unit's within 0.01 % up to 1.5 nA,
 and the array's are 0.02 %, 0.06 % and 0.15 % lower at 3.6 nA, 8.5 nA and 20 nA; the cause was
 not looked into.
 
@@ -216,9 +216,10 @@ and centroid benches take 1 to 2 min at each corner. That is just over the 30 mi
 aims at and under the 45 that it must not pass. The run before it, at 0ea5416, took 2389 s with
 the `make linearity-array` record holding one core, and the one at b992959 2579 s, beside an
 earlier run of that record, when the line benches still ran two threads each and the model's
-ramp pixels fired many times (`doc/failures.md`). The line benches are slow because the kit's MOS model needs time steps of
-at most 100 ns around every firing, and pixels that fire close together need a tight truncation
-tolerance (`doc/failures.md`): each firing of the line takes about 1,500 time steps.
+ramp pixels fired many times (`doc/failures.md`). The line benches are slow because the kit's
+MOS model needs time steps of at most 100 ns around every firing, and pixels that fire close
+together need a tight truncation tolerance (`doc/failures.md`): in the third mismatch sample of
+the CI run of b992959, each firing of the line took about 1,500 time steps.
 
 ## Tools and set-up
 

@@ -183,20 +183,24 @@ to the end. The run at commit f1c03c5 ended after its 28.5 ms with three whole p
 The tfns, linearity, mismatch, power and leakage decks did not set `num_threads`, so ngspice
 ran each on its OpenMP default of two threads. A sign-off run at -j 8 beside the array's
 configuration at -j 3 then asked for about twenty cores on eight, and the CI run of b992959 took
-43 minutes. A 150 µs cut of one mismatch sample took 242 s of CPU on one thread and 316 s on two
-(160 s wall), so the second thread bought a shorter wall time at a quarter more CPU, which a full
+43 minutes (with the whole-array record holding a ninth job). A 150 µs cut of the third mismatch
+sample's deck from that run, run outside CI at tt, took 242 s of CPU on one thread and 316 s on
+two (160 s wall), so the second thread bought a shorter wall time at a quarter more CPU, which a full
 machine cannot give. Every deck now sets `num_threads=1`.
 
 ## The model's ramp pixels fired again and again
 
 The model's block deck drives pd of three pixels through 1 kΩ with ramps that fall 25 mV past
 vref, hold there for 1 us and then return to vdd. Held below vref, each pixel fired again at
-every end of its one-shot: in a run at ff_hot the 5 nA ramp gave 22 requests from 35.2 to
-42 us, the 20 nA ramp 8 and the 1 nA ramp 9, against the one that the model reads. Those firings
+every end of its one-shot: in the `signoff sim` jitter run of commit 25fa60a at ff_hot
+(outside CI) the 5 nA ramp gave 22 requests from 35.2 to 42 us, the 20 nA ramp 8 and the 1 nA ramp 9, against the one that the model reads. Those firings
 took about three quarters of the deck's 41,700 time steps, and the 5 nA pixel's were still going
 when the 20 nA ramp crossed vref at 40.4 us, although the deck said that no two firings came
 within 4 us. The first rise of req now latches a node that switches the ramp's drive to vdd.
-In `signoff sim` runs of the model bench at all three corners (outside CI), the 5 nA and 1 nA
-delays were unchanged to 0.1 ns, the 20 nA delay moved by -3.0, +1.1 and -3.9 ns at tt, ss_cold
-and ff_hot, no longer disturbed by the neighbour's firings, model.error_pct moved by under
-0.002 points, and the three corners took 134 s side by side instead of 4 to 6 minutes each.
+Against the CI run of 0ea5416, a `signoff sim` run of the model bench at all three corners
+with the latch (outside CI) gave the same 5 nA and 1 nA delays to 0.1 ns; the 20 nA delay, the
+one ramp that the 5 nA pixel's extra firings overlapped, moved by +3.0, +1.1 and -3.9 ns at tt,
+ss_cold and ff_hot; model.error_pct moved by under 0.002 points; and the three corners took
+134 s side by side, where each took 200 to 400 s in that CI run beside other jobs. In the CI run
+of dad12ed every ramp gave one request at every corner, and no two requests of the deck came
+within 5 us.
