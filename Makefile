@@ -7,6 +7,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := pixel reference timer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
+# KLayout's Python module, for the scripts that edit GDS
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
 JOBS ?= 8
 
 .PHONY: all deps netlist rtl layout pictures test logic line signoff crossings array-known linearity-array schematic flow flow-picture clean
@@ -30,19 +32,32 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@
 
-# DRAWN ARRAY
-# One Magic run writes the unit and the array; device sizes come from the pixel's netlist.
-LAYOUTS := build/layout/pixel.gds build/layout/pixel_array.gds
+# DRAWN CELLS
+# Each Magic script takes every device size from its block's netlist and shares its drawing
+# procedures (layout/draw.tcl). One run writes the pixel unit and the array. Magic writes rppd
+# without EXTBlock, which layout/extblock.py adds to the reference's and the timer's GDS.
+DRAW := layout/draw.tcl
+PIXEL_LAYOUTS := build/layout/pixel.gds build/layout/pixel_array.gds
+LAYOUTS := $(PIXEL_LAYOUTS)
 
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: layout/pixel_array.tcl build/netlist/pixel.spice
-	rm -rf build/layout
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pixel_array.tcl </dev/null >build/layout/magic.log 2>&1 \
-		|| { tail -20 build/layout/magic.log; exit 1; }
-	@grep -h '^pixel' build/layout/magic.log
+$(PIXEL_LAYOUTS) &: layout/pixel_array.tcl $(DRAW) build/netlist/pixel.spice
+	@mkdir -p build/layout
+	rm -rf $(PIXEL_LAYOUTS) build/layout/pixel_array
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pixel_array.tcl </dev/null >build/layout/pixel_array.log 2>&1 \
+		|| { tail -20 build/layout/pixel_array.log; exit 1; }
+	@grep -h '^pixel' build/layout/pixel_array.log
 	@test -s build/layout/pixel.gds && test -s build/layout/pixel_array.gds
+
+build/layout/%.gds: layout/%.tcl $(DRAW) layout/extblock.py build/netlist/%.spice
+	@mkdir -p build/layout
+	rm -rf $@ build/layout/$*
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 \
+		|| { tail -20 build/layout/$*.log; exit 1; }
+	@grep -h '^$*:' build/layout/$*.log
+	@test -s $@
+	$(PYTHON_KLAYOUT) layout/extblock.py $@
 
 # layout pictures for the documents
 pictures: layout
