@@ -38,7 +38,7 @@ build/netlist/%.spice: xschem/%.sch
 # without EXTBlock, which layout/extblock.py adds to the reference's and the timer's GDS.
 DRAW := layout/draw.tcl
 PIXEL_LAYOUTS := build/layout/pixel.gds build/layout/pixel_array.gds
-LAYOUTS := $(PIXEL_LAYOUTS)
+LAYOUTS := $(PIXEL_LAYOUTS) build/layout/reference.gds build/layout/timer.gds
 
 layout: $(LAYOUTS)
 

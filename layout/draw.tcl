@@ -65,29 +65,54 @@ proc mos {name gen w l x y} {
 }
 
 # Unit strips of rppd side by side in one generated cell with one guard ring, placed by its
-# lower left corner; strip i has its ends at term(NAME.i.top) and term(NAME.i.bottom), left to
-# right. The strips get the kit's bar-less contacts (CntB.h1), and body picks the guard ring's
-# type: p on the substrate, n for strips in an n-well. Magic writes them without EXTBlock,
-# which layout/extblock.py adds to the GDS.
-proc strips {name count w l x y {body p}} {
+# lower left corner. Strip i has its ends at term(NAME.i.top) and term(NAME.i.bottom), left to
+# right, or with turn set, the cell turned a quarter counterclockwise so that the strips lie
+# along x, term(NAME.i.left) and term(NAME.i.right), bottom up. term(NAME.ring) is the guard
+# ring's inset from the cell's edge. The strips get the kit's bar-less contacts (CntB.h1), and
+# body picks the ring's type: p on the substrate, n for strips in an n-well. Magic writes them
+# without EXTBlock, which layout/extblock.py adds to the GDS.
+# The generator places the cell by a fixed box 0.46 um inside its guard ring, so terminals are
+# taken from the placed instance's own box. Each end's Metal2 pad is grown past M2.d.
+proc strips {name count w l x y {body p} {turn 0}} {
     global term top
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::rppd $name w $w l $l nx $count bar 0 n_guard [expr {$body eq "n"}]
+    if {$turn} {
+        select cell $name
+        clockwise 270
+        select cell $name
+        move to [um $x] [um $y]
+    }
+    select cell $name
+    lassign [box values] ix0 iy0 ix1 iy1
     load [instance list celldef $name]
     select top cell
     lassign [box values] llx lly urx ury
+    box -999um -999um -999um -999um
+    findlabel B
+    set term($name.ring) [expr {[lindex [box values] 1] - $lly}]
     for {set i 0} {$i < $count} {incr i} {
-        foreach label [list R1_$i R2_$i] end {top bottom} {
+        foreach label [list R1_$i R2_$i] end [expr {$turn ? {left right} : {top bottom}}] {
             box -999um -999um -999um -999um
             findlabel $label
             lassign [box values] lx ly
-            set term($name.$i.$end) [list [expr {$x - $llx + $lx}] [expr {$y - $lly + $ly}]]
+            set u [expr {$lx - $llx}]
+            set v [expr {$ly - $lly}]
+            if {$turn} {
+                set term($name.$i.$end) [list [expr {$ix0 + $ury - $lly - $v}] [expr {$iy0 + $u}]]
+            } else {
+                set term($name.$i.$end) [list [expr {$ix0 + $u}] [expr {$iy0 + $v}]]
+            }
         }
     }
     load $top
-    set term($name.left) $x
-    set term($name.right) [expr {$x + $urx - $llx}]
-    set term($name.top) [expr {$y + $ury - $lly}]
+    for {set i 0} {$i < $count} {incr i} {
+        foreach end [expr {$turn ? {left right} : {top bottom}}] {via_at metal2 {*}$term($name.$i.$end) 0.2}
+    }
+    set term($name.left) $ix0
+    set term($name.right) $ix1
+    set term($name.bottom) $iy0
+    set term($name.top) $iy1
 }
 
 # a row of devices from x, left to right, each {name left gate right ?space?}; gives the next x
@@ -236,8 +261,15 @@ proc tier {kind rail_y slots} {
     return [expr {$first + ([llength $slots] - 1) * $::pitch + 0.8}]
 }
 
+# a tier's channel without its rail, for a cell whose width is known only once its rows are in
+proc channel_over {rail_y slots} {
+    channel $::tiers [expr {$rail_y + 0.85}] $slots
+    return [expr {$rail_y + 0.85 + ([llength $slots] - 1) * $::pitch + 0.8}]
+}
+
 # CAPACITORS
-# A capacitor is placed by its plate's upper right corner.
+# A capacitor is placed by its plate's upper right corner. The generator's own limit of 30 um
+# a side is raised to the plate's size.
 proc cap {name x y} {
     global term
     set w [size_of $name w]
@@ -245,7 +277,7 @@ proc cap {name x y} {
     set x0 [expr {$x - $w - 1.2}]
     set y0 [expr {$y - $l - 1.2}]
     box [um $x0] [um $y0] [um $x0] [um $y0]
-    magic::gencell sg13g2::cap_cmim $name w $w l $l
+    magic::gencell sg13g2::cap_cmim $name w $w l $l wmax $w lmax $l
     set term($name.box) [list $x0 $y0 $x $y]
 }
 
