@@ -39,8 +39,9 @@ build/netlist/%.spice: xschem/%.sch
 DRAW := layout/draw.tcl
 PIXEL_LAYOUTS := build/layout/pixel.gds build/layout/pixel_array.gds
 LAYOUTS := $(PIXEL_LAYOUTS) build/layout/reference.gds build/layout/timer.gds
+LINE_LAYOUTS := build/layout/line.gds build/layout/line.lef
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(LINE_LAYOUTS)
 
 $(PIXEL_LAYOUTS) &: layout/pixel_array.tcl $(DRAW) build/netlist/pixel.spice
 	@mkdir -p build/layout
@@ -58,6 +59,15 @@ build/layout/%.gds: layout/%.tcl $(DRAW) layout/extblock.py build/netlist/%.spic
 	@grep -h '^$*:' build/layout/$*.log
 	@test -s $@
 	$(PYTHON_KLAYOUT) layout/extblock.py $@
+
+# The line macro places the finished cells and writes its LEF. It reads their GDS as it is,
+# EXTBlock included.
+$(LINE_LAYOUTS) &: layout/line.tcl $(DRAW) $(LAYOUTS)
+	rm -rf $(LINE_LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/line.tcl </dev/null >build/layout/line.log 2>&1 \
+		|| { tail -20 build/layout/line.log; exit 1; }
+	@grep -h '^line:' build/layout/line.log
+	@test -s build/layout/line.gds && test -s build/layout/line.lef
 
 # layout pictures for the documents
 pictures: layout

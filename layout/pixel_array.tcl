@@ -228,6 +228,10 @@ foreach i {2 4} {
 }
 paint_rect metal4 [expr {$spine_vdd - 0.1}] [expr {$rail(2) + 0.1}] [expr {$spine_vdd + 0.1}] [expr {$rail(4) + 0.4}]
 
+# The shared lines cross the dummy too, so that they reach both ends of the array, where the
+# reference meets them.
+foreach {n y} $line_y {paint_rect metal3 0 [expr {$y - 0.1}] $width [expr {$y + 0.1}]}
+
 # ARRAY
 # Eight units at one pitch between the dummies; rails, wells and the shared lines abut.
 set top pixel_array
