@@ -73,6 +73,9 @@ $(LINE_LAYOUTS) &: layout/line.tcl $(DRAW) $(LAYOUTS)
 pictures: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/pixel.gds -rd png=doc/pixel_layout.png -rd size=700
 	klayout -zz -r layout/plot.py -rd gds=build/layout/pixel_array.gds -rd png=doc/pixel_array_layout.png -rd size=1400
+	klayout -zz -r layout/plot.py -rd gds=build/layout/reference.gds -rd png=doc/reference_layout.png -rd size=1000
+	klayout -zz -r layout/plot.py -rd gds=build/layout/timer.gds -rd png=doc/timer_layout.png -rd size=1400
+	klayout -zz -r layout/plot.py -rd gds=build/layout/line.gds -rd png=doc/line_layout.png -rd size=1600
 
 # READOUT FOR CO-SIMULATION
 rtl: build/rtl/readout.vvp build/rtl/readout_clock.vvp
@@ -157,10 +160,10 @@ array-known: netlist layout
 	rm -rf $(KNOWN) && mkdir -p $(KNOWN)
 	sed '/^\.end$$/i Cknown pd4 0 5.5f' benches/array.sp > $(KNOWN)/array.sp
 	grep -q '^Cknown pd4' $(KNOWN)/array.sp
-	sed 's|"benches/array.sp"|"$(KNOWN)/array.sp"|' signoff/pixel_array.toml > $(KNOWN)/pixel_array_known.toml
-	grep -q '"$(KNOWN)/array.sp"' $(KNOWN)/pixel_array_known.toml
-	signoff sim signoff/pixel_array.toml array --corner tt --out $(KNOWN)/plain
-	-signoff sim $(KNOWN)/pixel_array_known.toml array --corner tt --out $(KNOWN)/known
+	sed 's|"benches/array.sp"|"$(KNOWN)/array.sp"|' signoff/drawn.toml > $(KNOWN)/drawn_known.toml
+	grep -q '"$(KNOWN)/array.sp"' $(KNOWN)/drawn_known.toml
+	signoff sim signoff/drawn.toml array --corner tt --out $(KNOWN)/plain
+	-signoff sim $(KNOWN)/drawn_known.toml array --corner tt --out $(KNOWN)/known
 	$(PYTHON) benches/array_known.py $(KNOWN)/plain/spec/array/tt/post.log $(KNOWN)/known/spec/array/tt/post.log
 
 # SCHEMATIC FIGURES

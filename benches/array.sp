@@ -22,9 +22,12 @@ Ipbias pbias 0 pwl(0 0 10u 100n)
 Xpbias pbias pbias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
 
 * BIAS WIRE LOADS
-* The line's estimates for its bias lines.
-Xwire_nbias nbias 0 cparasitic C=45f
-Xwire_pbias pbias vdd cparasitic C=40f
+* The wiring that the line macro's extraction puts on the bias lines outside the array: the
+* reference's own, the channel and the timer's, 127 fF on nbias and 56 fF on pbias. vref has
+* no wiring in the macro outside the array, so its load is the bench's estimate of the wire to
+* its pin.
+Xwire_nbias nbias 0 cparasitic C=127f
+Xwire_pbias pbias vdd cparasitic C=56f
 Xwire_vref vref 0 cparasitic C=40f
 
 * PHOTODIODES
@@ -89,9 +92,11 @@ Xwire_req5 req5 0 cparasitic C=34f
 Xwire_req6 req6 0 cparasitic C=38f
 Xwire_req7 req7 0 cparasitic C=42f
 
-* chgtol = 1e-17 keeps ngspice going through pixel firings with the kit's MOS model, and
-* trtol = 1 (default 7) keeps a firing from pulling a pixel near its threshold into the same step.
-.option chgtol=1e-17 trtol=1
+* trtol = 1 (default 7) bounds the truncation error at each firing: with the default, pixels
+* within a few us of their threshold fire in the same 100 ns step as another pixel, an
+* artefact that 5 ns steps do not show. The charge tolerance stays at ngspice's default, because
+* 1e-17 gave the same spike times near 1 nA in two to three times as many steps (doc/failures.md).
+.option trtol=1
 .save v(req0) v(req1) v(req2) v(req3) v(req4) v(req5) v(req6) v(req7)
 .tran 100n 950u 0 100n
 

@@ -15,8 +15,10 @@ Rvref vref_source vref 1k
 Cvref vref 0 20p
 Xref vdd 0 nbias pbias ibias_meter reference
 Vibias vdd ibias_meter 0
-Xwire_nbias nbias 0 cparasitic C=45f
-Xwire_pbias pbias vdd cparasitic C=40f
+* The line macro's extraction puts 400 fF of wiring on nbias and 85 fF on pbias outside this
+* pixel and the reference.
+Xwire_nbias nbias 0 cparasitic C=400f
+Xwire_pbias pbias vdd cparasitic C=85f
 
 * PIXEL
 * rst is tied to vdd, the level at which the readout holds a pixel in reset. The one-shot's pulse

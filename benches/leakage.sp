@@ -3,6 +3,7 @@ sunline leakage: zero-current slope of the pd node at eight levels between vdd a
 .include spice/photodiode.spice
 .include spice/line.spice
 .include benches/supply.spice
+.include benches/readout_wires.spice
 
 * PHOTODIODES
 * A 1 nA test current, then none. Its length sets where pixel k stops: 40 mV to 330 mV below

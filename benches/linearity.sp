@@ -4,10 +4,11 @@ sunline linearity: one pixel of the line with the line's reference, at eight cur
 .include benches/supply.spice
 
 * BIAS
-* The reference with the wire loads of the line's bias lines.
 Xref vdd 0 nbias pbias ibias_meter reference
-Xwire_nbias nbias 0 cparasitic C=45f
-Xwire_pbias pbias vdd cparasitic C=40f
+* The line macro's extraction puts 400 fF of wiring on nbias and 85 fF on pbias outside this
+* pixel and the reference.
+Xwire_nbias nbias 0 cparasitic C=400f
+Xwire_pbias pbias vdd cparasitic C=85f
 
 * PIXEL
 * The eight-pixel line stops with "timestep too small" at these run lengths, so the pixels are

@@ -10,6 +10,7 @@ sunline linearity of the whole array: the eight pixels of the line at 50 pA * 40
 .include spice/photodiode.spice
 .include spice/line.spice
 .include benches/supply.spice
+.include benches/readout_wires.spice
 
 * PHOTODIODES
 Xpd0 pd0 0 photodiode iph=20n iph_next=50p tscene=58u

@@ -1,42 +1,20 @@
-Reference start-up on a 1 ms supply ramp
+Reference start-up in the line macro on a 1 ms supply ramp
+
+* The reference is simulated inside the drawn macro with every pixel and the timer in reset, as
+* in the settling bench.
+
+.include spice/photodiode.spice
+.include benches/readout_wires.spice
 
 * SUPPLY
-* The ramp starts at 1 us and ends at 1001 us.
+* The ramp starts at 1 us and ends at 1001 us, and vref follows it 0.4 V below.
 Vsupply supply 0 pwl(0 0 1u 0 1001u {vdd})
 Rsupply supply vdd 100
+Vvref vref_source 0 pwl(0 0 1u 0 1001u {vdd - 0.4})
+Rvref vref_source vref 1k
+Cvref vref 0 20p
 
-* REFERENCE
-Xdut vdd 0 nbias pbias ibias reference
-Vsense vdd ibias 0
-
-* GATE-LINE LOADS
-* Eight pixels take three nbias units and two pbias units each, the timer four more nbias units.
-.subckt gate_line_load vdd vss nbias pbias
-XN1 vdd nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-XN2 vdd nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-XN3 vdd nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-XP1 vss pbias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
-XP2 vss pbias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
-.ends gate_line_load
-
-.subckt timer_load vdd vss nbias
-XN1 vdd nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-XN2 vdd nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-XN3 vdd nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-XN4 vdd nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-.ends timer_load
-
-Xpixel0 vdd 0 nbias pbias gate_line_load
-Xpixel1 vdd 0 nbias pbias gate_line_load
-Xpixel2 vdd 0 nbias pbias gate_line_load
-Xpixel3 vdd 0 nbias pbias gate_line_load
-Xpixel4 vdd 0 nbias pbias gate_line_load
-Xpixel5 vdd 0 nbias pbias gate_line_load
-Xpixel6 vdd 0 nbias pbias gate_line_load
-Xpixel7 vdd 0 nbias pbias gate_line_load
-Xtimer vdd 0 nbias timer_load
-Xwire_n nbias 0 cparasitic C=50f
-Xwire_p pbias 0 cparasitic C=50f
+.include benches/line_in_reset.spice
 
 .control
 set num_threads=1
@@ -57,7 +35,7 @@ if settle lt 0
 end
 
 * A reference that never started, or one whose start-up still injects, must not pass.
-meas tran kick_end find v(xdut.kick) at=1201u
+meas tran kick_end find v(xdut.xreference.kick) at=1201u
 let broken = (ib_end lt 40n) + (ib_end gt 250n) + (kick_end gt 0.1)
 if broken gt 0
   let settle = (1201u - ramp_end) * 1e6

@@ -3,6 +3,7 @@ sunline tfns: whole line with the readout in co-simulation, a spot in TFnS and t
 .include spice/photodiode.spice
 .include spice/line.spice
 .include benches/supply.spice
+.include benches/readout_wires.spice
 
 * SCENE
 * A Gaussian spot of 1.5 pitch sigma centred at pixel 3.3 on a 1 nA floor, then the same
@@ -76,11 +77,11 @@ Xout_rst6 rst6 rst6_out vdd 0 sg13g2_buf_2
 Xout_rst7 rst7 rst7_out vdd 0 sg13g2_buf_2
 Xout_tstart tstart tstart_out vdd 0 sg13g2_buf_2
 
-* chgtol = 1e-17 keeps ngspice going through pixel firings with the kit's MOS model.
 * trtol = 1 (default 7) bounds the truncation error at each firing: with the default, pixels
 * within a few us of their threshold fire in the same 100 ns step as another pixel, an
-* artefact that 5 ns steps do not show (doc/failures.md).
-.option chgtol=1e-17 trtol=1
+* artefact that 5 ns steps do not show. The charge tolerance stays at ngspice's default, because
+* 1e-17 gave the same events at tt in twice the time (doc/failures.md).
+.option trtol=1
 .save v(pd3) v(req3) v(tmo) v(tstart) v(rst0)
 .tran 100n 2.86m 0 100n
 

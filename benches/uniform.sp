@@ -10,6 +10,7 @@ sunline uniform: free-running line with every pixel at 1 nA
 .include spice/photodiode.spice
 .include spice/line.spice
 .include benches/supply.spice
+.include benches/readout_wires.spice
 
 * PHOTODIODES
 Xpd0 pd0 0 photodiode iph=20n iph_next=1n tscene=58u
@@ -55,11 +56,11 @@ Xin6 req6_in req6 vdd 0 sg13g2_buf_1
 Xin7 req7_in req7 vdd 0 sg13g2_buf_1
 Xin_tmo tmo_in tmo vdd 0 sg13g2_buf_1
 
-* chgtol = 1e-17 keeps ngspice going through pixel firings with the kit's MOS model.
 * trtol = 1 (default 7) bounds the truncation error at each firing: with the default, pixels
 * within a few us of their threshold fire in the same 100 ns step as another pixel, an
-* artefact that 5 ns steps do not show (doc/failures.md).
-.option chgtol=1e-17 trtol=1
+* artefact that 5 ns steps do not show. The charge tolerance stays at ngspice's default, because
+* 1e-17 gave the same spike times near 1 nA in two to three times as many steps (doc/failures.md).
+.option trtol=1
 .save v(req0) v(req1) v(req2) v(req3) v(req4) v(req5) v(req6) v(req7) i(vline) i(vibias)
 .tran 100n 640u 0 100n
 

@@ -126,7 +126,7 @@ def plot_spread(run, path):
         sigmas.append(figure(figures, "sigma_pct", folder.name))
         axis.plot(np.full(8, index), 100 * (rates / rates.mean() - 1), "o", color="tab:green", markersize=3)
     axis.set(xlabel="mismatch sample (fixed seed)", ylabel="pixel rate from the sample's mean (%)",
-             title=f"Rates at 1 nA, tt, extracted array: sigma {np.mean(sigmas):.2f} % mean of {len(sigmas)} samples")
+             title=f"Rates at 1 nA, tt, extracted macro: sigma {np.mean(sigmas):.2f} % mean of {len(sigmas)} samples")
     axis.set_xticks(range(1, len(sigmas) + 1))
     axis.grid(True, linewidth=0.3)
     figure_.tight_layout()
@@ -143,7 +143,7 @@ def plot_timeout(run, path):
     axis.axhspan(0.7, 1.3, color="0.92", zorder=0)
     for index, period in enumerate(periods):
         axis.text(index, period + 0.02, f"{period:.3f}", ha="center")
-    axis.set(ylabel="time-out (ms)", ylim=(0, 1.5), title="Time-out set to 1 ms, schematic (grey: 0.7 to 1.3 ms)")
+    axis.set(ylabel="time-out (ms)", ylim=(0, 1.5), title="Time-out set to 1 ms, extracted timer (grey: 0.7 to 1.3 ms)")
     figure_.tight_layout()
     figure_.savefig(path)
     plt.close(figure_)
@@ -237,11 +237,11 @@ def characteristics(run):
         characteristic("Linearity error", "50 pA to 20 nA, gain and offset fitted", corners_of("linearity"), "%",
                        "at most 3", "extracted unit"),
         characteristic("Pixel-to-pixel rate sigma", "1 nA, mean of 12 mismatch samples",
-                       value(values, "pixel_sigma", "tt", path), "%", "at most 2", "extracted array"),
+                       value(values, "pixel_sigma", "tt", path), "%", "at most 2", "extracted macro"),
         characteristic("Leakage onto pd", "dark-equivalent, 70 C, photodiode dark current excluded",
-                       corners_of("leakage"), "pA", "at most 10", "extracted array"),
+                       corners_of("leakage"), "pA", "at most 10", "extracted macro"),
         characteristic("Line power", "all pixels at 1 nA, 1.2 V, 27 C", value(values, "power", "tt", path), "uW",
-                       "at most 8", "extracted array"),
+                       "at most 8", "extracted macro"),
         characteristic("Dead time", "20 nA", bench("pixel", "dead_ns"), "ns", "at most 500 (project)",
                        "extracted unit"),
         characteristic("One-shot time t_os", "triggered directly", bench("model", "tos_ns"), "ns",
@@ -250,11 +250,11 @@ def characteristics(run):
         characteristic("req pulse width", "20 nA", bench("pixel", "req_ns"), "ns", "at least 120 (project)",
                        "extracted unit"),
         characteristic("Time-out", "tmo_sel = 0, set to 1 ms", corners_of("timeout"), "ms", "0.7 to 1.3",
-                       "schematic"),
+                       "extracted timer and reference"),
         characteristic("Reference settling", "1 % of final after a 10 us VDD ramp", corners_of("settling"), "us",
-                       "at most 20", "schematic"),
+                       "at most 20", "extracted macro"),
         characteristic("Reference start-up", "1 % of final after a 1 ms VDD ramp", corners_of("startup"), "us",
-                       "at most 20", "schematic"),
+                       "at most 20", "extracted macro"),
         characteristic("Model against transistors", "rates at 1 nA and 20 nA", corners_of("model"), "%",
                        "at most 2", "model, extracted unit"),
         characteristic("Period jitter, estimate", "50 pA", corners_of("jitter"), "%", "at most 0.5 (stretch)",

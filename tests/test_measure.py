@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from sunline.measure import (MeasureError, leakage_current, mean_between, linearity_error_pct, rate, read_columns, rising_edges,
+from sunline.measure import (MeasureError, charge_to_first_spike, falling_edges, leakage_current, mean_between, linearity_error_pct, rate, read_columns, rising_edges,
                              read_figures, sigma_pct, smallest_gap, spice_number, spread_pct, straight_line_fit, worst_relative_error_pct)
 
 
@@ -32,6 +32,23 @@ def test_rising_edges_not_falling():
     edges = rising_edges(time, value, 0.6)
     assert edges[:3] == pytest.approx([100e-9, 1.1e-6, 2.1e-6], abs=2e-9)
 
+
+
+def test_falling_edges_not_rising():
+    time, value = pulse_train(1e6, 200e-9, 100e-9, 3e-6)
+    edges = falling_edges(time, value, 0.6)
+    assert edges[:3] == pytest.approx([300e-9, 1.3e-6, 2.3e-6], abs=2e-9)
+
+
+def test_charge_to_the_first_spike_after_the_release():
+    # an edge before the release belongs to the last frame and is passed over
+    assert charge_to_first_spike(2e-9, 40e-6, [10e-6, 260e-6, 700e-6]) == pytest.approx(440e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("current, edges", [(1e-9, [10e-6, 30e-6]), (0, [100e-6]), (-1e-9, [100e-6])])
+def test_charge_to_the_first_spike_refuses_bad_cases(current, edges):
+    with pytest.raises(MeasureError):
+        charge_to_first_spike(current, 40e-6, edges)
 
 def test_rate_needs_two_edges():
     time, value = pulse_train(1e3, 1e-6, 10e-6, 500e-6)

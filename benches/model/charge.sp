@@ -7,8 +7,10 @@
 
 * BIAS
 Xref vdd 0 nbias pbias ibias_meter reference
-Xwire_nbias nbias 0 cparasitic C=45f
-Xwire_pbias pbias vdd cparasitic C=40f
+* The line macro's extraction puts 400 fF of wiring on nbias and 85 fF on pbias outside this
+* pixel and the reference.
+Xwire_nbias nbias 0 cparasitic C=400f
+Xwire_pbias pbias vdd cparasitic C=85f
 
 * RESET
 Vrelease release 0 pwl(0 0 10u {vdd} 25u {vdd} 25.01u 0)

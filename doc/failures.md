@@ -204,3 +204,64 @@ ss_cold and ff_hot; model.error_pct moved by under 0.002 points; and the three c
 134 s side by side, where each took 200 to 400 s in that CI run beside other jobs. In the CI run
 of dad12ed every ramp gave one request at every corner, and no two requests of the deck came
 within 5 us.
+
+## The resistor generator's terminals were 0.46 um off
+
+Magic's rppd generator places its cell by a fixed box 0.46 um inside its guard ring, but the first
+`strips` procedure took the strip ends from the cell's drawn outline. The first timer joined none
+of its strips: LVS found 44 unjoined resistors and DRC flagged M1.b at the joins. `strips` now
+takes the ends from the placed instance's own box. The generator's Metal2 pads at the strip ends
+(0.13 um²) also failed M2.d (0.144 um²), so `strips` grows each to 0.16 um².
+
+## C_t came out 30 um square
+
+The kit's cap_cmim generator limits w and l to 30 um unless wmax and lmax are given, and it does so
+without a message, so C_t (51.1 um) would have been drawn 30 um a side, 35 % of its area. `cap`
+now passes the plate's own size as the limit. The timer script also first named a procedure
+`units`, which replaced Magic's own command of that name and broke the run; it is now
+`mirror_units`.
+
+## The array sat 0.06 um high in the macro
+
+Magic reads a p-well under each lower vss rail back from the cells' GDS, 0.06 um below the
+drawn outline, and `getcell` places a cell by that box. The first macro put the array 0.06 um
+high, so its tracks met the reference's with a step, a vref pin at the array's edge made an M3.b
+notch with nbias, and the LEF abstract put the macro's edge 0.06 um below its pins. The line
+script now places every cell by its origin and sets the macro's outline to the drawn one before
+it writes the LEF.
+
+## The reference settled more slowly in the macro than alone
+
+The settling bench ran the reference alone with gate-line loads of three nbias units and two
+pbias units a pixel and 50 fF of estimated wiring on each bias line. The drawn macro puts 440 fF
+of wiring on nbias and 95 fF on pbias outside the reference, and each pixel has 28 um² of nbias
+gate (the comparator's 300 nA tail, the crowbar sink stack, the recovery assist and the sense
+sink), not the 12 um² of three units. In `signoff sim` runs at tt outside CI the extracted
+reference settled in 6.6 us alone with the old loads, 8.2 us with the extracted wiring, 9.6 us
+with the pixels' real gates as well, and 12.3 us inside the extracted macro. The settling and
+start-up rows now run on the macro, and the reference's own row in the drawn cells'
+configuration takes the extracted wiring and the real gates as its loads.
+
+## The line benches spent most of their time at firings
+
+In a mismatch sample of the uniform bench, each pixel firing took about 1,750 time steps, most
+of them of 10 fs, which was three quarters of the run's 36,000 steps. The line benches set
+chgtol = 1e-17 against "timestep too small" (above), and with trtol = 1 that charge tolerance
+held every firing to femtosecond steps. Runs outside CI, on one deck at a time at tt unless
+named, compared ngspice's default charge tolerance (1e-14 C) with 1e-17:
+
+| Deck | chgtol = 1e-17 | Default | Difference |
+|---|---|---|---|
+| uniform, mismatch sample 1 (before the reference was drawn) | 36,220 steps | 13,835 steps, 232 s | rates within 0.0003 % |
+| tfns | 930 s beside other runs | 421 s | the same events, to the last digit |
+| line_pixels | about 345 s | | charges within 0.01 fC (0.002 %) |
+| array | 450 s | | rates within 0.1 Hz, spread 0.0070 % and 0.0069 % |
+| linearity | | | rate at 20 nA 0.48 % higher, the others within 0.01 % |
+
+With the default, array and line_pixels ran at all three corners in 15.5 CPU-minutes for the six
+runs, and the default also took tfns at ss_cold and ff_hot and all twelve mismatch samples to
+their ends. At 20 nA the linearity bench's rate moved by 0.48 %, a dead time about 110 ns
+shorter, so the decks that time firings at high currents (linearity, pixel and the model's block
+decks) keep chgtol = 1e-17, and so does the short leakage deck. The three line benches at about
+1 nA (uniform, array and line_pixels) and tfns, which judges the order and count of first spikes
+and the time-out rather than any rate, run with the default.
