@@ -198,8 +198,8 @@ measured rows, the failure log and the sign-off configuration. Each case changed
      - medium
      - Releases 30 us apart, and a known-answer run with 0.5 % of the bench capacitance on one
        pd. The layout fault is a connectivity slip that LVS catches.
-     - row array_spread of ``signoff/pixel_array.toml``; ``make array-known``; fault
-       switch_gate_on_pulse.
+     - row array_spread of ``signoff/drawn.toml`` (the array's configuration until the
+       macro was drawn); ``make array-known``; fault switch_gate_on_pulse.
    * - D5
      - Extraction, the model's block runs, the array's configuration and faults that rerun
        rows at every corner add up to 50 to 70 min on 8 cores, against the specification's aim
@@ -210,3 +210,68 @@ measured rows, the failure log and the sign-off configuration. Each case changed
        targets.
      - CI wall time in the README (31 min in the CI run of dad12ed, just over the aim of 30
        and under 45); bench minutes in the sign-off configurations.
+
+Review of the drawn macro and standby plan
+------------------------------------------
+
+After the specification was built and signed off, the plan to draw the reference and the timer,
+put the analog line together as one macro and add a standby mode was read by a reviewer with no
+part in it, against the specification, the plan, the netlists as built, the readout RTL, the
+sign-off configurations and the failure log. Each case changed the plan. E1 and E3 belong to the
+standby mode, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - In standby the start-up chain latches the kick high, and the kick device joins the
+       clamped pbias to the clamped nbias: tens of uA. The weak chain also needs about 10 us to
+       re-arm, so a short standby wakes with the core at zero current.
+     - high
+     - A switch in series with the kick device that bias_en opens, and a PMOS that pulls the
+       sense node to vdd while bias_en is low.
+     - Not built yet: planned with the standby mode, with its standby-current and wake-up rows
+       and a logic-bench case of en pulses of every length.
+   * - E2
+     - A cap of 200 CPU-minutes is below the floor of the rows that stay (tfns, the twelve
+       mismatch samples, the array bench and linearity took about 204 at their fastest), before
+       the extracted reference and timer and a row on the macro are added.
+     - high
+     - The total stays at or under the 246 CPU-minutes of the run at bad25c2 and under 45
+       minutes on 8 cores, aiming at 30, with simulated time cut and never coverage.
+     - CI wall and CPU time in the README: 1366 s and 151.6 CPU-minutes in the CI run of
+       f13033c, with the macro's row added. The line benches at about 1 nA run at ngspice's
+       default charge tolerance, which gave the same figures in two to three times fewer steps
+       (``doc/failures.md``); no sample, corner or simulated interval was cut.
+   * - E3
+     - With nbias at vss in standby, the pixel's trip node and the timer's s2 and oa have no
+       defined level, and a standby-current row can pass with them at a rail by chance.
+     - medium
+     - An NMOS from trip to vss gated by rst, and s2 pulled low and oa high while tstart is
+       high; the extra load on trip is checked against the dead-time row.
+     - Not built yet: planned with the standby mode, with a bench that prints those levels.
+   * - E4
+     - ``line`` written by its own Magic run drops rppd's EXTBlock layer from every strip, so
+       the strips extract as no device and ``line`` fails LVS although the reference and the
+       timer pass alone.
+     - medium
+     - ``layout/extblock.py`` adds EXTBlock to the strips in the reference's and the timer's
+       GDS, and ``layout/line.tcl`` reads the finished GDS of its three cells after ``gds
+       readonly true``, so that they are written out as read.
+     - LVS of ``line`` in ``signoff/drawn.toml``: matched in the CI run of f13033c, with the 62
+       unit strips and their four dummy strips extracted as rppd.
+   * - E5
+     - A row on ``line`` that fires every pixel from one global reset at one current compares
+       firings about 32 ns apart, which fall into one 100 ns step of the line benches.
+     - medium
+     - Known currents 5 % apart, 1.00 to 1.35 nA, and trtol = 1; the row compares each pixel's
+       charge to its first spike.
+     - row line_spread of ``signoff/drawn.toml`` at every corner; its post script refuses first
+       spikes closer than 10 us (in the CI run of f13033c the closest two came 13.2 to 15.8
+       us apart over the corners).

@@ -32,9 +32,9 @@ proc stack {x y from to} {
 }
 
 # DEVICES
-# A device is placed by the lower left corner of its generated cell. Its sources and drains
-# get Metal1 tails below the row, so that no Metal2 passes its gate contact.
-proc mos {name gen w l x y} {
+# A device is placed by the lower left corner of its generated cell, and its terminals are the
+# generator's labels.
+proc place_mos {name gen w l x y} {
     global term top
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::$gen $name w $w l $l nf 1 botc 0 viasrc 0 viadrn 0
@@ -50,6 +50,14 @@ proc mos {name gen w l x y} {
     load $top
     set term($name.left) $x
     set term($name.right) [expr {$x + $urx - $llx}]
+    set term($name.top) [expr {$y + $ury - $lly}]
+}
+
+# A device in a row gets Metal1 tails on its source and drain below the row, so that no Metal2
+# passes its gate contact, and its gate climbs to Metal4.
+proc mos {name gen w l x y} {
+    global term
+    place_mos $name $gen $w $l $x $y
     set tail [expr {$y - 0.35}]
     foreach label {D S} {
         lassign $term($name.$label) tx ty

@@ -77,29 +77,15 @@ proc dummy {name unit} {
 # A stack device is placed by its left end and the centre of its diffusion, so that the
 # short cascodes and the long bottom device of one stack line up. Its terminals stay bare.
 proc bare {name x yc} {
-    global term top
-    box [um $x] [um $yc] [um $x] [um $yc]
-    magic::gencell sg13g2::sg13_lv_nmos $name w [size_of $name w] l [size_of $name l] nf 1 botc 0 viasrc 0 viadrn 0
-    load [instance list celldef $name]
-    select top cell
-    lassign [box values] llx lly urx ury
-    foreach label {D S G} {
-        box -999um -999um -999um -999um
-        findlabel $label
-        lassign [box values] lx ly
-        set at($label) [list $lx $ly]
-    }
-    load $top
-    set half [expr {($ury - $lly) / 2.0}]
+    global term
+    place_mos $name sg13_lv_nmos [size_of $name w] [size_of $name l] $x $yc
+    set half [expr {($term($name.top) - $yc) / 2.0}]
     select cell $name
     move s [um $half]
-    set y [expr {$yc - $half}]
     foreach label {D S G} {
-        lassign $at($label) lx ly
-        set term($name.$label) [list [expr {$x - $llx + $lx}] [expr {$y - $lly + $ly}]]
+        lassign $term($name.$label) tx ty
+        set term($name.$label) [list $tx [expr {$ty - $half}]]
     }
-    set term($name.left) $x
-    set term($name.right) [expr {$x + $urx - $llx}]
 }
 
 # Metal1 from a source or drain contact up onto the gate strip at that end

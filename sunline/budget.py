@@ -434,7 +434,9 @@ def netlist_kind(run):
             extracted |= set(re.findall(r"(?m)^\* (\w+), extracted by Magic", path.read_text()))
     if not extracted:
         return "schematic netlists"
-    return f"extracted {' and '.join(sorted(extracted))}, with the other cells on their schematic netlists"
+    names = sorted(extracted)
+    listed = names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+    return f"extracted {listed}, with the other cells on their schematic netlists"
 
 
 def build_budget(run, netlist):

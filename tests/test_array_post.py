@@ -1,21 +1,11 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from post_scripts import run
 from sunline.measure import MeasureError
 
-SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "array_post.py"
 PERIOD = 435e-6
 STEP = 20e-9
-
-
-def load_post():
-    spec = importlib.util.spec_from_file_location("array_post", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def write_requests(path, first_spikes, periods, stop=1e-3, width=150e-9, vdd=1.2):
@@ -27,15 +17,8 @@ def write_requests(path, first_spikes, periods, stop=1e-3, width=150e-9, vdd=1.2
     np.savetxt(path, np.column_stack(columns), fmt="%.9e")
 
 
-def figures(text):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
-
-
 def run_post(monkeypatch, capsys, folder):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    load_post().main()
-    return figures(capsys.readouterr().out)
+    return run("array_post", monkeypatch, capsys, folder)
 
 
 def test_equal_pixels_have_no_spread(tmp_path, monkeypatch, capsys):

@@ -1,23 +1,13 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from post_scripts import run
 from sunline.measure import MeasureError
 
-SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "line_pixels_post.py"
 CURRENTS = [1e-9 * 1.35 ** (pixel / 7) for pixel in range(8)]
 CHARGE = 446e-15
 RELEASE = 40e-6
 STEP = 20e-9
-
-
-def load_post():
-    spec = importlib.util.spec_from_file_location("line_pixels_post", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def write_run(folder, charges, currents=CURRENTS, release=RELEASE, vdd=1.2, width=200e-9, deck_currents=None):
@@ -32,15 +22,8 @@ def write_run(folder, charges, currents=CURRENTS, release=RELEASE, vdd=1.2, widt
     (folder / "run.sp").write_text("title\n" + "\n".join(lines) + "\n.end\n")
 
 
-def figures(text):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
-
-
 def run_post(monkeypatch, capsys, folder):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    load_post().main()
-    return figures(capsys.readouterr().out)
+    return run("line_pixels_post", monkeypatch, capsys, folder)
 
 
 def test_equal_charges_have_no_spread(tmp_path, monkeypatch, capsys):

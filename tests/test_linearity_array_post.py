@@ -1,22 +1,12 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from post_scripts import run
 from sunline.measure import MeasureError
 
-SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "linearity_array_post.py"
 CURRENTS = [50e-12 * 400 ** (pixel / 7) for pixel in range(8)]
 GAIN = 2.2e12        # Hz per ampere
 STEP = 50e-9
-
-
-def load_post():
-    spec = importlib.util.spec_from_file_location("linearity_array_post", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def write_requests(path, rates, stop=0.1, width=200e-9):
@@ -40,10 +30,7 @@ def write_requests(path, rates, stop=0.1, width=200e-9):
 
 
 def run_post(monkeypatch, capsys, folder):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    load_post().main()
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in capsys.readouterr().out.splitlines())}
+    return run("linearity_array_post", monkeypatch, capsys, folder)
 
 
 def test_a_straight_line_has_no_error(tmp_path, monkeypatch, capsys):

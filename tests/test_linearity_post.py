@@ -1,18 +1,12 @@
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from post_scripts import run
+
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "linearity_post.py"
 GAIN = 2.2e12        # Hz per ampere
-
-
-def load_post():
-    spec = importlib.util.spec_from_file_location("linearity_post", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def write_request(path, spikes, stop, width=200e-9, step=50e-9):
@@ -33,10 +27,7 @@ def run_post(monkeypatch, capsys, folder, periods, stretch=1.0):
         for index in range(periods):
             spikes.append(spikes[-1] + period * (stretch if index == 0 else 1.0))
         write_request(folder / f"req{pixel}.txt", spikes, spikes[-1] + period / 2)
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    load_post().main()
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in capsys.readouterr().out.splitlines())}
+    return run("linearity_post", monkeypatch, capsys, folder)
 
 
 def load_post_currents():

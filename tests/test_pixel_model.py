@@ -279,6 +279,9 @@ def test_the_run_names_the_cells_it_simulated_as_extracted(tmp_path):
     assert budget.netlist_kind(tmp_path) == "schematic netlists"
     (tmp_path / "spec" / "leakage" / "tt" / "cells.spice").write_text("* pixel_array, extracted by Magic\n")
     assert budget.netlist_kind(tmp_path) == "extracted pixel_array, with the other cells on their schematic netlists"
+    (tmp_path / "spec" / "linearity" / "tt" / "cells.spice").write_text("* pixel, extracted by Magic\n* reference, extracted by Magic\n")
+    assert budget.netlist_kind(tmp_path) == ("extracted pixel, pixel_array and reference, "
+                                             "with the other cells on their schematic netlists")
     (tmp_path / "spec" / "pixel" / "tt" / "cells.spice").unlink()
     with pytest.raises(budget.BudgetError, match="no cells.spice"):
         budget.netlist_kind(tmp_path)

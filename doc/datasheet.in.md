@@ -80,9 +80,8 @@ eight times 46 kHz at 20 nA.
 Min and max are over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and
 ff_hot (ff, 1.32 V, 70 C, passives bcs); typ is tt. Rows that the specification sets at the
 typical corner alone have one figure. "Extracted unit" is the C-only extraction of the drawn
-pixel, "extracted array" that of the drawn eight-pixel array; both run with the reference and the
-timer schematic. Limits marked (project) are the project's own, (stretch) are printed and gate
-nothing.
+pixel, run with the extracted reference, and "extracted macro" that of the whole line macro.
+Limits marked (project) are the project's own, (stretch) are printed and gate nothing.
 
 {{characteristics}}
 
@@ -144,7 +143,7 @@ side by side between two dummy strips. The start-up chain has a row of its own.
 ![reference](reference_layout.png)
 
 The timer (249.8 um by 56.6 um) holds C_t as one plate over its comparator and control logic, the
-cascoded NMOS mirror as one row a stack with the output stack in the middle and a dummy stack at
+cascoded NMOS mirror as one row for each stack, with the output stack in the middle and a dummy stack at
 each end, R_t's strips as one block between dummy strips in an n-well on vdd, and the PMOS mirror
 along its upper edge with the output unit in the middle.
 

@@ -2,8 +2,8 @@
 
 Both stretch rows are judged on the pixel model (`sunline/pixel_model.py`) with the parameters that
 the model's block runs (`sunline/model_bench.py`) give on the extracted unit at the same corner.
-The reference stays schematic in those runs. The jitter bench adds one `.noise` run of the
-extracted comparator. Both are command benches at every corner.
+The reference in those runs is the drawn one, extracted, with the bias wiring that the line
+macro's extraction gives. The jitter bench adds one `.noise` run of the extracted comparator. Both are command benches at every corner.
 
 ## Period jitter at 50 pA
 
@@ -27,7 +27,7 @@ sqrt(2) σ_v / ΔV, and 50 pA enters only through the band's lower edge and the 
 
 The noise deck (`benches/comparator_noise.sp`) holds pd with a source at the comparator's trip
 point from the block runs, with rst tied to vdd so that the one-shot's pulse stays low. The
-line's reference (schematic) gives nbias and pbias through the line's bias wire loads, so its
+line's reference (extracted) gives nbias and pbias through the macro's bias wiring, so its
 noise reaches the OTA's tail and loads as in the line; the supply is an ideal source. The
 reference's operating point at full supply does not converge at ss_cold or ff_hot, so the
 command first runs the same circuit as a 100 µs transient from a supply ramp and hands its last

@@ -1,0 +1,149 @@
+# Verification of sunline
+
+sunline is signed off by `signoff`, in two configurations that CI runs side by side. Only a run
+whose last line is `SIGNOFF PASS` is signed off.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/sunline.toml` | models | every row of the specification and the project's own pixel and model rows, at tt, ss_cold and ff_hot, with the planted circuit and logic faults |
+| `signoff/drawn.toml` | analog | DRC, LVS and C-only extraction of `pixel`, `pixel_array`, `reference`, `timer` and `line`, the LEF of `line`, one short row on each drawn block alone and one on the macro, and the layout fault |
+
+## Every bench on extracted cells
+
+Every cell of `signoff/sunline.toml` has a layout key, so every bench simulates C-only
+extractions: the line macro for the line benches, the unit pixel for the one-pixel benches, and
+the reference and the timer for the benches that take them alone. The first lines of each run's
+`cells.spice` say so (for example "line, extracted by Magic"). The only schematic cells in a run
+are the kit's standard cells that stand in for the readout's drivers and input buffers.
+
+| Bench | Circuit | Rows |
+|---|---|---|
+| tfns | the macro with the readout in co-simulation, a spot in TFnS and then a dark scene | function_typ, function |
+| uniform | the macro free-running at 1 nA | pixel_sigma (12 fixed-seed mismatch samples), power |
+| leakage | the macro at 70 C, zero photocurrent, pd held at eight levels | leakage |
+| settling, startup | the macro held in reset, supply ramps of 10 us and 1 ms, ibias metered | settling, startup |
+| timeout | the timer with the reference, restarted as the readout does it | timeout |
+| linearity | the unit with the reference, eight currents from 50 pA to 20 nA | linearity |
+| pixel | the unit with the reference: slope, comparator delay, one-shot, start below vref | the pixel rows of the project |
+| model, jitter, centroid | block runs on the unit, the model, `.noise` of the comparator | model, model_one_shot, jitter, centroid |
+| logic, flow | the readout in Icarus and through the kit's OpenROAD flow | logic_bench, logic_reset, flow_* |
+
+The specification judges the time-out, settling and start-up rows on the schematic. They run on
+the extracted timer and reference here, and the settling and start-up rows on the reference
+inside the macro, with the pixels' and the timer's gates and the macro's wiring on its bias
+lines, which is stricter. `make schematic` records the schematic figures outside CI.
+
+What lies outside the macro stays a bench load and says so: the wires from the macro's pins to
+the readout (`benches/readout_wires.spice`), the readout's input buffers and drivers, the
+photodiodes and the bench's vref source. The one-pixel benches carry the wiring that the macro's
+extraction puts on the bias lines outside the unit and the reference (400 fF on nbias, 85 fF on
+pbias) as lumped loads.
+
+## The drawn cells' configuration
+
+| Row | Bench | Limit | Reason |
+|---|---|---|---|
+| array_spread | the array with bench biases, releases 30 us apart, one period at 1 nA | 0.3 % | a range of 0.3 % over eight pixels is a sigma of about 0.1 %, which adds under 0.01 % in root-sum-square to the random 0.8 % |
+| reference_settling | the reference alone with the pixels' and the timer's bias gates and the macro's extracted bias wiring | 20 us | the specification's settling limit |
+| timer_period | the timer alone on a bench bias, one period | 0.7 to 1.3 ms | the specification's time-out limit; the period k R_t C_t does not follow the bias |
+| line_spread | the macro from one global reset at known currents 5 % apart, 1.00 to 1.35 nA | 0.3 % | as for the array |
+
+Equal pixels leaving one global reset at one current fire within one 100 ns step of the line
+benches, which can't resolve them, so line_spread gives each pixel its own current and compares
+the charge that each collects to its first spike, current times time. The first spikes come 13
+to 21 us apart. The charge rises with the current by about 0.01 % a step, as a comparator delay
+of about 0.9 us after the crossing would make it (0.35 nA more current collects 0.3 fC more).
+
+`make array-known` adds 5.5 fF (0.5 % of the pd capacitance at tt) to pd4 in a copy of the array
+deck and fails unless the spread grows by 0.4 to 0.6 %. On the extracted array at commit fb79136
+the spread went from 0.0071 % to 0.4913 %, a shift of 0.484 %. It was not run again after the
+array's shared lines were carried across its dummies.
+
+## The model
+
+The pixel model (`sunline/pixel_model.py`, the error budget's equations) takes its parameters
+from block runs on the extracted unit at each corner (`sunline/model_bench.py`,
+`benches/model/`), none of which holds a period that it is judged on: the pd capacitance from the
+source current of equal falling and rising ramps across the swing, the leakage from a stair of
+held pd levels, the comparator's delay from voltage ramps at the slopes of 20 nA, 5 nA and 1 nA,
+and t_os, its edge and the reset level from the one-shot kicked at 20 nA and at 1 nA. It is then
+judged on photocurrent runs of the same unit at 1 nA and 20 nA. The jitter bench adds a `.noise`
+run of the extracted comparator at its trip point, biased by the line's reference from the state
+that a supply-ramp transient ends in, to the reset kTC and the shot noise, and says in its output
+that the figure is an estimate. The centroid bench reads a Gaussian spot of 1.5 pitch sigma from
+first-spike times on the model line with one fixed-seed mismatch draw, by a log-parabola through
+the brightest three pixels (`doc/jitter_centroid.md`).
+
+## Readout logic and flow
+
+`make logic` runs the self-checking testbench against its reference model (`tb/`) and the reset
+test in Icarus. The testbench covers the timer held high after expiry at tmo_sel 0 to 3, every
+mode pin changed in every clock of the global reset, two pixels firing in one clock at count
+2^n - 1, hold in mid-frame with the time-out on, and 200 segments of random traffic.
+
+`make flow` takes the readout through the kit's stock OpenROAD flow (`flow/config.mk`) into
+`build/flow`, and `flow/flow_report.py` reads the flow's own metrics after the final route and
+the final extraction. The flow repairs and times the standard cells' slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) corners in one run, with a derate of 0.95 on early and 1.05 on late delays.
+The constraints (`flow/constraint.sdc`) cut the paths into the first flop of each synchroniser of
+req, tmo and the mode pins, and the paths from rst_n. Every output leaves 10 ns of the 50 ns
+period to what it drives. The readout is 468 cells (109 flops) on a core of about 140 um square,
+49 % full. The worst hold path is a synchroniser's step from its first to its second flop at the
+fast corner, which the flow repairs to 0.1 ns (`HOLD_SLACK_MARGIN`), and the worst setup path
+runs from an output register to its port.
+
+## Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| delay_cap_doubled | the one-shot's delay capacitor at twice its side in the pixel schematic, which the layout script reads | row pixel_dead_time, and row model_one_shot through the model's t_os |
+| timer_short_chain | the timer's threshold chain eight strips short in the schematic; the timer script counts the strips in the netlist, so the drawn timer is short too | row timeout at ff_hot |
+| timer_not_rearmed | the readout's timer not re-armed after a time-out edge | row logic_bench |
+| switch_gate_on_pulse | a gate on the wrong track in the pixel's layout script | LVS of `pixel`, `pixel_array` and `line` |
+
+In the CI run of commit f13033c, the doubled delay capacitor gave dead times of 650 to 843 ns
+and a model t_os of 590 to 734 ns over the corners, and the short chain gave time-outs of 0.794,
+0.959 and 0.646 ms at tt, ss_cold and ff_hot from a timer extraction with 34 strips between its
+dummies. The model follows the t_os that it measures, so it still agrees with the transistors
+under the pixel fault (within 0.23 % in a faults check at commit aa3a68b, outside CI), and the
+fault is caught by the rows on t_os and on the dead time.
+
+## Records outside CI
+
+| Target | Run | Record |
+|---|---|---|
+| `make crossings` | pixel, timeout, settling and leakage at the three crossings of the specification's ranges | `doc/corners.md` |
+| `make schematic` | the specification's benches on the schematic netlists | `build/signoff/schematic` |
+| `make array-known` | the array bench with 0.5 % more capacitance on one pd | its last lines |
+| `make linearity-array` | the whole extracted array, three periods at 50 pA, tt (hours) | `doc/linearity_array.md` |
+| `make budget` | the error budget from the last sign-off run | `doc/error_budget.md` |
+
+The linearity bench runs one whole period at the three lowest currents, because a run with three
+periods at every corner (`doc/linearity_periods.md`) gave the same rates from the first period
+within 0.01 %. `make linearity-array` runs all eight extracted pixels at once with three whole
+periods at 50 pA. Its run at commit f1c03c5 reached the end of its 28.5 ms in 1.9 h on one core:
+the linearity error of the whole array was 1.31 %, against 1.20 % for one unit at a time at tt in
+the CI run of dad12ed (`doc/linearity_array.md`). It was not run on the macro.
+
+## CI time
+
+The CI run of commit f13033c took 1366 s of wall time and 151.6 CPU-minutes on 8 cores, with
+nothing else running, the two configurations side by side (the line's at -j 8, the drawn cells'
+at -j 3). Measured from the run folders, in minutes of each run beside the others:
+
+| Bench | Runs | Minutes in all | Longest run |
+|---|---|---|---|
+| mismatch | 12 | 51.0 | 6.1 |
+| tfns | 3 | 29.6 | 11.2 |
+| linearity | 3 | 25.3 | 8.8 |
+| array (drawn) | 3 | 14.4 | 4.9 |
+| line_pixels (drawn) | 3 | 9.1 | 3.5 |
+| model, jitter, centroid | 9 | 13.7 | 2.4 |
+| startup | 3 | 6.2 | 2.4 |
+| every other bench | 21 | 13.5 | 2.1 |
+
+The review's clean run at commit bad25c2, before the reference and the timer were drawn, took
+2046 s and 246 CPU-minutes. The macro added the line_spread bench and the extracted reference and
+timer; the line benches at about 1 nA dropped chgtol = 1e-17, which had held every pixel firing to
+femtosecond steps, and now run two to three times faster with the same figures
+(`doc/failures.md`). Simulated time was not cut and no sample or corner was dropped.
