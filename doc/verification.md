@@ -13,8 +13,9 @@ whose last line is `SIGNOFF PASS` is signed off.
 Every cell of `signoff/sunline.toml` has a layout key, so every bench simulates C-only
 extractions: the line macro for the line benches, the unit pixel for the one-pixel benches, and
 the reference and the timer for the benches that take them alone. The first lines of each run's
-`cells.spice` say so (for example "line, extracted by Magic"). The only schematic cells in a run
-are the kit's standard cells that stand in for the readout's drivers and input buffers.
+`cells.spice` say so (for example "line, extracted by Magic"). In the line's configuration the only
+cells simulated from their SPICE netlists are the kit's standard cells that stand in for the
+readout's drivers and input buffers; the drawn cells' configuration extracts those too.
 
 | Bench | Circuit | Rows |
 |---|---|---|
@@ -55,9 +56,9 @@ to 21 us apart. The charge rises with the current by about 0.01 % a step, as a c
 of about 0.9 us after the crossing would make it (0.35 nA more current collects 0.3 fC more).
 
 `make array-known` adds 5.5 fF (0.5 % of the pd capacitance at tt) to pd4 in a copy of the array
-deck and fails unless the spread grows by 0.4 to 0.6 %. On the extracted array at commit fb79136
-the spread went from 0.0071 % to 0.4913 %, a shift of 0.484 %. It was not run again after the
-array's shared lines were carried across its dummies.
+deck and fails unless the spread grows by 0.4 to 0.6 %. Run at commit 6733979, with the array's
+shared lines carried across its dummies and the deck at ngspice's default charge tolerance, the
+spread went from 0.0069 % to 0.4911 %, a shift of 0.484 %, as at commit fb79136 before them.
 
 ## The model
 
@@ -109,6 +110,13 @@ under the pixel fault (within 0.23 % in a faults check at commit aa3a68b, outsid
 fault is caught by the rows on t_os and on the dead time.
 
 ## Records outside CI
+
+`make crossings` ran the pixel, timeout, settling and leakage benches at the three crossings of
+the specification's ranges at commit 6733979 (`doc/corners.md`), on the extracted unit, timer,
+reference and macro. Every row is met there. The req width comes nearest its limit at ff with
+1.08 V and 70 C (170 ns, 42 % over 120 ns), the dead time at ss_cold (429 ns, 14 % under 500 ns),
+the time-out at ss_cold (1.176 ms, 9.6 % inside 1.3 ms) and the settling at ff with passives wcs
+(13.4 us).
 
 | Target | Run | Record |
 |---|---|---|
