@@ -1,7 +1,8 @@
-# Drawing procedures shared by the scripts of the drawn cells. A script sets top (the cell
-# being drawn), width (its width in um), pitch (the track pitch) and full (nets whose tracks
-# cross the whole cell), reads its sizes with read_sizes, and then draws with these.
 snap internal
+
+# GLOBALS
+# Each script sets top (the cell being drawn), width (in um), pitch (the track pitch) and full
+# (nets whose tracks cross the whole cell) before it draws with these procedures.
 
 # PRIMITIVES
 proc um {value} {return [format %.3fum $value]}

@@ -30,7 +30,7 @@ proc cell_size {cell} {
 # and nbias and pbias tracks it meets at the same heights.
 set channel 3.0
 lassign [cell_size timer] timer_width timer_height
-lassign [cell_size reference] reference_width reference_height
+lassign [cell_size reference] reference_width
 lassign [cell_size pixel_array] array_width array_height
 set x(timer) 0
 set x(reference) [expr {$timer_width + $channel}]
@@ -38,10 +38,8 @@ set x(pixel_array) [expr {$x(reference) + $reference_width}]
 set width [expr {$x(pixel_array) + $array_width}]
 set height [expr {max($timer_height, $array_height)}]
 
-foreach cell {timer reference pixel_array} name {Xtimer Xreference Xarray} {
-    set at($cell.vdd) [port_at $cell vdd]
-    set at($cell.vss) [port_at $cell vss]
-    set at($cell.nbias) [port_at $cell nbias]
+foreach cell {timer reference pixel_array} {
+    foreach n {vdd vss nbias} {set at($cell.$n) [port_at $cell $n]}
 }
 foreach n {tstart tmo} {set at(timer.$n) [port_at timer $n]}
 set at(reference.ibias) [port_at reference ibias]
