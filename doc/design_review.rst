@@ -245,8 +245,8 @@ standby mode, which is not built yet.
      - high
      - The total stays at or under the 246 CPU-minutes of the run at bad25c2 and under 45
        minutes on 8 cores, aiming at 30, with simulated time cut and never coverage.
-     - CI wall and CPU time in the README: 1366 s and 151.6 CPU-minutes in the CI run of
-       f13033c, with the macro's row added. The line benches at about 1 nA run at ngspice's
+     - CI wall and CPU time in the README: 1308 s and 147.1 CPU-minutes in the CI run of
+       6fbab55, with the macro's row added. The line benches at about 1 nA run at ngspice's
        default charge tolerance, which gave the same figures in two to three times fewer steps
        (``doc/failures.md``); no sample, corner or simulated interval was cut.
    * - E3
@@ -264,7 +264,7 @@ standby mode, which is not built yet.
      - ``layout/extblock.py`` adds EXTBlock to the strips in the reference's and the timer's
        GDS, and ``layout/line.tcl`` reads the finished GDS of its three cells after ``gds
        readonly true``, so that they are written out as read.
-     - LVS of ``line`` in ``signoff/drawn.toml``: matched in the CI run of f13033c, with the 62
+     - LVS of ``line`` in ``signoff/drawn.toml``: matched in the CI run of 6fbab55, with the 62
        unit strips and their four dummy strips extracted as rppd.
    * - E5
      - A row on ``line`` that fires every pixel from one global reset at one current compares
@@ -273,5 +273,5 @@ standby mode, which is not built yet.
      - Known currents 5 % apart, 1.00 to 1.35 nA, and trtol = 1; the row compares each pixel's
        charge to its first spike.
      - row line_spread of ``signoff/drawn.toml`` at every corner; its post script refuses first
-       spikes closer than 10 us (in the CI run of f13033c the closest two came 13.2 to 15.8
+       spikes closer than 10 us (in the CI run of 6fbab55 the closest two came 13.2 to 15.8
        us apart over the corners).

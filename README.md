@@ -28,7 +28,7 @@ synthesisable SystemVerilog. The datasheet is [doc/datasheet.md](doc/datasheet.m
 
 ## Results
 
-Every figure comes from the CI run `.ci/run` of commit f13033c on a clean clone with an empty
+Every figure comes from the CI run `.ci/run` of commit 6fbab55 on a clean clone with an empty
 HOME, on 2026-12-23, which ended with SIGNOFF PASS for both configurations, nothing pending,
 and all five planted faults caught. Every transistor row simulates C-only extractions: of the
 whole macro (line), of the unit pixel (unit), or of the timer and the reference alone. The
@@ -69,7 +69,7 @@ each corner. How each row is simulated, the planted faults and the records outsi
 curves, and the error budget ([doc/error_budget.md](doc/error_budget.md)) shares the
 linearity error and the rate sigma among the pixel's error terms.
 
-That run took 1366 s (23 minutes) of wall time and 151.6 CPU-minutes (the `user` figure of
+That run took 1308 s (22 minutes) of wall time and 147.1 CPU-minutes (the `user` figure of
 `time bash .ci/run`) on 8 cores. The longest runs were the twelve mismatch samples (51 minutes
 in all), tfns (30 minutes over three corners) and linearity (25 minutes over three corners).
 

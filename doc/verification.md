@@ -102,7 +102,7 @@ runs from an output register to its port.
 | timer_not_rearmed | the readout's timer not re-armed after a time-out edge | row logic_bench |
 | switch_gate_on_pulse | a gate on the wrong track in the pixel's layout script | LVS of `pixel`, `pixel_array` and `line` |
 
-In the CI run of commit f13033c, the doubled delay capacitor gave dead times of 650 to 843 ns
+In the CI run of commit 6fbab55, the doubled delay capacitor gave dead times of 650 to 843 ns
 and a model t_os of 590 to 734 ns over the corners, and the short chain gave time-outs of 0.794,
 0.959 and 0.646 ms at tt, ss_cold and ff_hot from a timer extraction with 34 strips between its
 dummies. The model follows the t_os that it measures, so it still agrees with the transistors
@@ -135,23 +135,25 @@ the CI run of dad12ed (`doc/linearity_array.md`). It was not run on the macro.
 
 ## CI time
 
-The CI run of commit f13033c took 1366 s of wall time and 151.6 CPU-minutes on 8 cores, with
+The CI run of commit 6fbab55 took 1308 s of wall time and 147.1 CPU-minutes on 8 cores, with
 nothing else running, the two configurations side by side (the line's at -j 8, the drawn cells'
 at -j 3). Measured from the run folders, in minutes of each run beside the others:
 
 | Bench | Runs | Minutes in all | Longest run |
 |---|---|---|---|
-| mismatch | 12 | 51.0 | 6.1 |
-| tfns | 3 | 29.6 | 11.2 |
-| linearity | 3 | 25.3 | 8.8 |
-| array (drawn) | 3 | 14.4 | 4.9 |
-| line_pixels (drawn) | 3 | 9.1 | 3.5 |
-| model, jitter, centroid | 9 | 13.7 | 2.4 |
-| startup | 3 | 6.2 | 2.4 |
-| every other bench | 21 | 13.5 | 2.1 |
+| mismatch | 12 | 51.2 | 6.0 |
+| tfns | 3 | 29.7 | 11.3 |
+| linearity | 3 | 24.9 | 8.6 |
+| array (drawn) | 3 | 13.4 | 4.8 |
+| line_pixels (drawn) | 3 | 10.2 | 3.7 |
+| model, jitter, centroid | 9 | 12.3 | 2.1 |
+| startup | 3 | 5.7 | 2.1 |
+| every other bench | 21 | 12.5 | 1.9 |
 
-The review's clean run at commit bad25c2, before the reference and the timer were drawn, took
-2046 s and 246 CPU-minutes. The macro added the line_spread bench and the extracted reference and
-timer; the line benches at about 1 nA dropped chgtol = 1e-17, which had held every pixel firing to
+The same run at commit f13033c, before changes to the layout scripts, tests and documents that
+left every drawn shape where it was, gave the same figures in 1366 s and 151.6 CPU-minutes. The review's clean
+run at commit bad25c2, before the reference and the timer were drawn, took 2046 s and 246
+CPU-minutes. The macro added the line_spread bench and the extracted reference and timer; the
+line benches at about 1 nA and tfns dropped chgtol = 1e-17, which had held every pixel firing to
 femtosecond steps, and now run two to three times faster with the same figures
 (`doc/failures.md`). Simulated time was not cut and no sample or corner was dropped.
