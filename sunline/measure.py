@@ -56,7 +56,6 @@ def rising_edges(time, value, threshold):
     return start + (threshold - low) * (end - start) / (high - low)
 
 
-
 def falling_edges(time, value, threshold):
     """Times at which value falls through threshold, by linear interpolation."""
     return rising_edges(time, -np.asarray(value, float), -threshold)
@@ -71,6 +70,7 @@ def charge_to_first_spike(current, release, edges):
     if not current > 0:
         raise MeasureError("a charge to the first spike needs a positive current")
     return current * float(later[0] - release)
+
 
 def rate(time, value, threshold, periods=None):
     """Mean rate over the whole periods after the first edge.
