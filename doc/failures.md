@@ -58,8 +58,8 @@ work take steps of at most 100 ns around every firing. A series resistance on th
 made the failure come earlier, so the line benches use an ideal supply source.
 
 - The line benches run with Gear integration, chgtol = 1e-17 and a 100 ns step limit. Without
-  chgtol the uniform bench still failed at ss_cold. Four of them later dropped chgtol again ("The line benches spent
-  most of their time at firings", below).
+  chgtol the uniform bench still failed at ss_cold. Four of them later dropped chgtol again
+  ("The line benches spent most of their time at firings", below).
 - A step clock was tried (a digital oscillator that drives nothing and whose rate rises near
   each firing, so that ngspice takes long steps on the ramps only). It passed the uniform bench
   once but gave failures without a node ("cause unrecorded") elsewhere, so it was dropped.
@@ -240,9 +240,9 @@ gate (the comparator's 300 nA tail, the crowbar sink stack, the recovery assist 
 sink), not the 12 um² of three units. In `signoff sim` runs at tt outside CI the extracted
 reference settled in 6.6 us alone with the old loads, 8.2 us with the extracted wiring, 9.6 us
 with the pixels' real gates as well, and 12.3 us inside the extracted macro. What makes up the
-last 2.7 us inside the macro was not traced. The settling and
-start-up rows now run on the macro, and the reference's own row in the drawn cells'
-configuration takes the extracted wiring and the real gates as its loads.
+last 2.7 us inside the macro was not traced. The settling and start-up rows now run on the
+macro, and the reference's own row in the drawn cells' configuration takes the extracted wiring
+and the real gates as its loads.
 
 ## The line benches spent most of their time at firings
 
