@@ -44,13 +44,14 @@ set row2b {
     {MD2 charge_gated hold charge}
     {MD1 charge pbias vdd}
 }
-# crowbar sink stack and recovery assist on the trip node
+# crowbar sink stack, standby clamp and recovery assist on the trip node
 set row3 {
     {M6D vss nbias sink3}
     {M6C sink3 nbias sink2}
     {M6B sink2 nbias sink1}
     {M6A sink1 nbias trip}
     {MB1N trip_b trip vss}
+    {MCL vss rst trip}
     {MA1 trip nbias assist}
     {MA2 assist switch_on vss}
 }
@@ -100,6 +101,31 @@ set slots5 {fired trip_b early clear hold pulse rst done gate switch_on pulse_b 
 array set spine {pd 4.0 mirror 5.0 out 10.765 late 18.6 trip 19.92 delay 23.5}
 set zone {vss vdd nbias fired hold pulse done trip_b switch_on gate early clear pulse_b rst req}
 
+# drop a device's source and drain as connect does, and climb its gate on Metal4 to its net's
+# track in a higher tier
+proc connect_up {name tier rail_net rail_y gate_tier} {
+    global term net track reach
+    foreach t {D S} {
+        set n $net($name.$t)
+        lassign $term($name.$t) x y
+        if {$n eq $rail_net} {
+            paint_rect metal2 [expr {$x - 0.1}] [expr {$rail_y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+            via_at via1 $x $rail_y
+        } else {
+            set ty $track($tier.$n)
+            paint_rect metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+            via_at via2 $x $ty
+            lappend reach($tier.$n) $x
+        }
+    }
+    set n $net($name.G)
+    lassign $term($name.G) x y
+    set ty $track($gate_tier.$n)
+    paint_rect metal4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$ty + 0.15}]
+    via_at via3 $x $ty
+    lappend reach($gate_tier.$n) $x
+}
+
 # TIERS, BOTTOM UP
 set tiers 1
 set rail(1) 0
@@ -124,13 +150,16 @@ set tiers 3
 set rail(3) [expr {$row2_top + 0.45}]
 set y [tier vss $rail(3) $slots3]
 row sg13_lv_nmos $x0 $y 0.45 $row3
-connect 3 vss [expr {$rail(3) + 0.25}] $row3
+connect 3 vss [expr {$rail(3) + 0.25}] [lsearch -all -inline -not -index 0 $row3 MCL]
 
 set tiers 4
 set rail(4) [expr {[row_top $row3] + 0.6}]
 set y [tier vdd $rail(4) $slots4]
 row sg13_lv_pmos [expr {$x0 - 0.31}] $y -0.17 $row4
 connect 4 vdd [expr {$rail(4) + 0.25}] $row4
+# Tier 3 has no free track for rst, so the clamp's gate climbs to the rst track of tier 4, which
+# is clear of devices right of the latch.
+connect_up MCL 3 vss [expr {$rail(3) + 0.25}] 4
 set row4_top [row_top $row4]
 paint_rect nwell 0 [expr {$rail(4) - 0.35}] $width $row4_top
 

@@ -94,6 +94,12 @@ C {lab_pin.sym} 1680 -640 0 0 {name=l52 lab=switch_on}
 C {lab_pin.sym} 1720 -610 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1720 -640 0 1 {name=l54 lab=vss}
 T {assist on while the reset switch is on} 1760 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -480 0 0 {name=MCL l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -510 0 1 {name=l217 lab=trip}
+C {lab_pin.sym} 1680 -480 0 0 {name=l218 lab=rst}
+C {lab_pin.sym} 1720 -450 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 1720 -480 0 1 {name=l220 lab=vss}
+T {standby clamp, on only in reset, where trip is low anyway; minimum size for the least drain on trip} 1760 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -1000 0 0 {name=MB1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -970 0 1 {name=l55 lab=trip_b}
 C {lab_pin.sym} 2180 -1000 0 0 {name=l56 lab=trip}
