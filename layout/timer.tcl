@@ -156,6 +156,7 @@ set row1 {
 set row2 {
     {M63 ld ld vdd}
     {M64 vdd ld oa}
+    {MOA oa tstartb vdd}
     {M68 s2 oa vdd}
     {M70 vdd qn s2}
     {M60 vdd tstartb mid}
@@ -273,6 +274,15 @@ tap vss [expr {$block_left - 0.3}] [expr {$vss_x + 0.4}] $block_rail
 paint_rect metal2 [expr {$vss_x - 0.15}] 0.1 [expr {$vss_x + 0.15}] [expr {$block_rail + 0.4}]
 via_at via1 $vss_x 0.25
 via_at via1 $vss_x [expr {$block_rail + 0.25}]
+
+# S2 HOLD
+# MS2 stands on the block's tap in a tier of its own, because one more device in the NMOS row
+# would widen the cell, which the line macro abuts to the reference.
+set tiers 4
+set hold {{MS2 s2 tstart vss}}
+set y [channel_over $block_rail {s2 tstart}]
+row sg13_lv_nmos $block_left $y 0.45 $hold
+connect 4 vss [expr {$block_rail + 0.25}] $hold
 
 # TIME RESISTOR
 # R_t's strips lie side by side in one n-well with one guard ring on vdd and a dummy strip at

@@ -619,6 +619,20 @@ C {lab_pin.sym} 1320 300 0 1 {name=l365 lab=s2}
 C {lab_pin.sym} 1320 270 0 1 {name=l366 lab=vdd}
 T {pulls s2 to vdd once the latch is set, so the latch} 1380 260 0 0 0.15 0.15 {}
 T {never sees a halfway s2 at the restart} 1380 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 270 0 0 {name=MOA l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 270 0 0 {name=l431 lab=tstartb}
+C {lab_pin.sym} 2020 240 0 1 {name=l432 lab=vdd}
+C {lab_pin.sym} 2020 300 0 1 {name=l433 lab=oa}
+C {lab_pin.sym} 2020 270 0 1 {name=l434 lab=vdd}
+T {holds oa high while tstart, where the comparator leaves it} 2080 260 0 0 0.15 0.15 {}
+T {0.3u/0.5u as K: a small drain beside M68's gate on oa} 2080 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MS2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 400 0 0 {name=l435 lab=tstart}
+C {lab_pin.sym} 2020 370 0 1 {name=l436 lab=s2}
+C {lab_pin.sym} 2020 430 0 1 {name=l437 lab=vss}
+C {lab_pin.sym} 2020 400 0 1 {name=l438 lab=vss}
+T {holds s2 low while tstart, as M69 is off when nbias is at vss} 2080 390 0 0 0.15 0.15 {}
+T {0.3u/0.5u: off, it leaks the way M69 pulls} 2080 410 0 0 0.15 0.15 {}
 T {LOGIC} -20 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M71 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 800 0 0 {name=l367 lab=tstart}
