@@ -42,7 +42,7 @@ foreach cell {timer reference pixel_array} {
     foreach n {vdd vss nbias} {set at($cell.$n) [port_at $cell $n]}
 }
 foreach n {tstart tmo} {set at(timer.$n) [port_at timer $n]}
-set at(reference.ibias) [port_at reference ibias]
+foreach n {ibias bias_en} {set at(reference.$n) [port_at reference $n]}
 set at(pixel_array.vref) [port_at pixel_array vref]
 foreach n {pd rst req} {
     for {set i 0} {$i < 8} {incr i} {set at(pixel_array.$n$i) [port_at pixel_array $n$i]}
@@ -100,7 +100,7 @@ foreach n {pd rst req} {
         lappend ports $n$i
     }
 }
-foreach {cell n} {timer tstart timer tmo reference ibias} {
+foreach {cell n} {timer tstart timer tmo reference ibias reference bias_en} {
     lassign $at($cell.$n) px py
     lower_pin $n [expr {$x($cell) + $px}] $py
     lappend ports $n

@@ -18,7 +18,8 @@ set split(M4) 2
 # M1 sits in the middle of the four units with a dummy at each end (M6L, M9R), because the ratio
 # of four sets the current and M1 must see the units' neighbours and gradients. The cascodes M2
 # and M5 are alike and side by side, so that the units' drains sit at the voltage of M1's drain.
-# The start-up's sinks, inverters and kick device keep to the right end.
+# The start-up's sinks, inverters and kick device keep to the right end, and the standby
+# switches follow them.
 set row1 {
     {M6L vss vss vss}
     {M6 drain nbias source}
@@ -35,7 +36,10 @@ set row1 {
     {M22 vss nbias sense}
     {M23 vss sense kickb}
     {M25 vss kickb kick}
-    {M27 nbias kick pbias}
+    {M28 nbias bias_en kick_source}
+    {M27 kick_source kick pbias}
+    {M31 nbias bias_enb vss}
+    {M30 vss bias_en bias_enb}
 }
 # M3 and M4 in two fingers each, interdigitated as M3A M4A M4B M3B between vdd dummies (M3L,
 # M3R), so that a gradient along the row shifts both alike
@@ -49,6 +53,9 @@ set row2 {
     {M24 kickb sense vdd 3.0}
     {M26 vdd kickb kick}
     {M20 sense kickb vdd}
+    {M32 pbias bias_en vdd}
+    {M33 vdd bias_en sense}
+    {M29 bias_enb bias_en vdd}
 }
 # start-up pull-up chain, on its own row apart from the core
 set row3 {
@@ -64,10 +71,10 @@ set row3 {
 
 # Tracks bottom up. nbias, pbias and the first vdd rail are at the pixel array's heights, so
 # that they abut in the line.
-set slots1 {{source out kick} nbias {drain ibias} casc pbias sense kickb}
-set slots2 {casc sense kickb pbias kick}
+set slots1 {{source out kick} nbias {drain ibias} casc pbias sense kickb {kick_source bias_enb} bias_en}
+set slots2 {casc sense kickb pbias kick bias_en bias_enb}
 set slots3 {{pull1 pull2 pull3 pull4 pull5 pull6 pull7 sense} casc}
-set zone {vdd sense casc pbias kickb kick ibias}
+set zone {vdd sense casc pbias kickb kick bias_en bias_enb ibias}
 
 # TIERS, BOTTOM UP
 set tiers 1
@@ -156,9 +163,10 @@ via_at metal4 $spine(sense) $sense_y 0.2
 via_at via4 $spine(sense) $sense_y
 lappend spine_ends(sense) $sense_y
 
-# pbias to the right edge from its second tier only, ibias to the bottom edge
+# pbias to the right edge from its second tier only, ibias and bias_en to the bottom edge
 lappend reach(2.pbias) [expr {$width - 0.15}]
 lappend spine_ends(ibias) 0.2
+lappend spine_ends(bias_en) 0.2
 
 draw_tracks
 draw_spines
@@ -170,8 +178,9 @@ pin vss metal1 $edge [expr {$rail(1) + 0.25}]
 pin nbias metal3 $edge $track(1.nbias)
 pin pbias metal3 $edge $track(2.pbias)
 pin ibias metal4 $spine(ibias) 0.2
+pin bias_en metal4 $spine(bias_en) 0.2
 set i 0
-foreach n {vdd vss nbias pbias ibias} {
+foreach n {vdd vss nbias pbias ibias bias_en} {
     findlabel $n
     port index [incr i]
 }

@@ -9,6 +9,7 @@ C {iopin.sym} 40 -860 0 0 {name=p2 lab=vss}
 C {opin.sym} 40 -820 0 0 {name=p3 lab=nbias}
 C {opin.sym} 40 -780 0 0 {name=p4 lab=pbias}
 C {iopin.sym} 40 -740 0 0 {name=p5 lab=ibias}
+C {ipin.sym} 40 -700 0 0 {name=p6 lab=bias_en}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -700 0 0 {name=M3 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -700 0 0 {name=l1 lab=pbias}
 C {lab_pin.sym} 320 -730 0 1 {name=l2 lab=vdd}
@@ -205,7 +206,7 @@ C {lab_pin.sym} 5370 -400 0 1 {name=l146 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5800 -400 0 0 {name=M27 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5780 -400 0 0 {name=l147 lab=kick}
 C {lab_pin.sym} 5820 -430 0 1 {name=l148 lab=pbias}
-C {lab_pin.sym} 5820 -370 0 1 {name=l149 lab=nbias}
+C {lab_pin.sym} 5820 -370 0 1 {name=l149 lab=kick_source}
 C {lab_pin.sym} 5820 -400 0 1 {name=l150 lab=vss}
 T {CORE} 240 -900 0 0 0.4 0.4 {}
 T {pbias unit: mirrors M4 into the nbias branch} 240 -655 0 0 0.2 0.2 {}
@@ -240,3 +241,40 @@ T {wide NMOS: low trip point for a weak sense} 4840 -355 0 0 0.2 0.2 {}
 T {second inverter} 5290 -535 0 0 0.2 0.2 {}
 T {second inverter} 5290 -355 0 0 0.2 0.2 {}
 T {injector: 9 to 16 uA with the core held off} 5740 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5800 -220 0 0 {name=M28 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5780 -220 0 0 {name=l151 lab=bias_en}
+C {lab_pin.sym} 5820 -250 0 1 {name=l152 lab=kick_source}
+C {lab_pin.sym} 5820 -190 0 1 {name=l153 lab=nbias}
+C {lab_pin.sym} 5820 -220 0 1 {name=l154 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6250 -580 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6230 -580 0 0 {name=l155 lab=bias_en}
+C {lab_pin.sym} 6270 -610 0 1 {name=l156 lab=vdd}
+C {lab_pin.sym} 6270 -550 0 1 {name=l157 lab=bias_enb}
+C {lab_pin.sym} 6270 -580 0 1 {name=l158 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6250 -400 0 0 {name=M30 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6230 -400 0 0 {name=l159 lab=bias_en}
+C {lab_pin.sym} 6270 -430 0 1 {name=l160 lab=bias_enb}
+C {lab_pin.sym} 6270 -370 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} 6270 -400 0 1 {name=l162 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6700 -400 0 0 {name=M31 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6680 -400 0 0 {name=l163 lab=bias_enb}
+C {lab_pin.sym} 6720 -430 0 1 {name=l164 lab=nbias}
+C {lab_pin.sym} 6720 -370 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 6720 -400 0 1 {name=l166 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6700 -760 0 0 {name=M32 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6680 -760 0 0 {name=l167 lab=bias_en}
+C {lab_pin.sym} 6720 -790 0 1 {name=l168 lab=vdd}
+C {lab_pin.sym} 6720 -730 0 1 {name=l169 lab=pbias}
+C {lab_pin.sym} 6720 -760 0 1 {name=l170 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7150 -760 0 0 {name=M33 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7130 -760 0 0 {name=l171 lab=bias_en}
+C {lab_pin.sym} 7170 -790 0 1 {name=l172 lab=vdd}
+C {lab_pin.sym} 7170 -730 0 1 {name=l173 lab=sense}
+C {lab_pin.sym} 7170 -760 0 1 {name=l174 lab=vdd}
+T {switch: bias_en low opens the kick path} 5740 -175 0 0 0.2 0.2 {}
+T {STANDBY} 6190 -900 0 0 0.4 0.4 {}
+T {bias_en inverter} 6190 -535 0 0 0.2 0.2 {}
+T {nbias clamp: 0.5 um long to keep its} 6640 -355 0 0 0.2 0.2 {}
+T {leakage far below the diode's 100 nA} 6640 -335 0 0 0.2 0.2 {}
+T {pbias clamp} 6640 -715 0 0 0.2 0.2 {}
+T {re-arms sense: 150 fF in under 50 ns} 7090 -715 0 0 0.2 0.2 {}
