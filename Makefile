@@ -11,7 +11,7 @@ PYTHON ?= python3
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
 JOBS ?= 8
 
-.PHONY: all deps netlist rtl layout pictures test logic line signoff crossings array-known linearity-array schematic flow flow-picture clean
+.PHONY: all deps netlist rtl layout pictures test logic line signoff crossings array-known linearity-array standby-bound schematic flow flow-picture clean
 
 all: deps netlist rtl layout
 
@@ -191,6 +191,17 @@ linearity-array: all
 	test $$status -le 1
 	$(PYTHON) benches/record_report.py $(LINEARITY_ARRAY) linearity_array tt --command "make linearity-array" \
 		--title "Linearity of the whole extracted array" -o doc/linearity_array.md
+
+# BOUND OF THE STANDBY CURRENT
+# Every transistor of the line off with the whole supply across it, at each corner: the reason
+# for the standby row's limit.
+STANDBY_BOUND := build/signoff/standby_bound
+
+standby-bound: netlist
+	rm -rf $(STANDBY_BOUND)
+	signoff sim benches/records.toml standby_bound --corner tt,ss_cold,ff_hot -j 3 --out $(STANDBY_BOUND)
+	$(PYTHON) benches/record_report.py $(STANDBY_BOUND) standby_bound tt ss_cold ff_hot --command "make standby-bound" \
+		--title "Bound of the standby current" -o doc/standby_bound.md
 
 clean:
 	rm -rf build

@@ -35,7 +35,9 @@ Xtstart tstart tstart_drive vdd 0 sg13g2_buf_2
 Xline vdd 0 vref pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
 + rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7
 + req0 req1 req2 req3 req4 req5 req6 req7
-+ tstart tmo ibias_meter line
++ tstart tmo ibias_meter bias_en line
+* The readout holds bias_en high, so the line is never in standby here.
+Xbias_en bias_en vdd vdd 0 sg13g2_buf_2
 
 * READOUT INPUT LOADS
 Xin0 req0_in req0 vdd 0 sg13g2_buf_1

@@ -1,4 +1,5 @@
-* The line macro held in reset, dark, with the reference's test output metered
+* The line macro held in reset, dark, with the reference's test output metered. The including
+* bench drives bias_en.
 
 * RESETS
 * The readout holds rst and tstart high from its own supply.
@@ -21,8 +22,10 @@ Xpd4 pd4 0 photodiode iph=0
 Xpd5 pd5 0 photodiode iph=0
 Xpd6 pd6 0 photodiode iph=0
 Xpd7 pd7 0 photodiode iph=0
+* The line's own supply is metered apart from the drivers, which belong to the readout.
 Vsense vdd ibias 0
-Xdut vdd 0 vref pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
+Vline vdd vdd_line 0
+Xdut vdd_line 0 vref pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
 + rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7
 + req0 req1 req2 req3 req4 req5 req6 req7
-+ tstart tmo ibias line
++ tstart tmo ibias bias_en line

@@ -46,7 +46,9 @@ def main():
 
     columns = []
     for corner in args.corners:
-        log = args.run / "spec" / args.bench / corner / "post.log"
+        # a deck's figures go to post.log, and a command bench's to command.log
+        folder = args.run / "spec" / args.bench / corner
+        log = folder / "post.log" if (folder / "post.log").is_file() else folder / "command.log"
         if not log.is_file():
             sys.exit(f"record_report: {log} is missing, so the run gave no figure")
         columns.append(dict(figures(log)))

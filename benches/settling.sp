@@ -16,6 +16,9 @@ Cvref vref 0 20p
 
 .include benches/line_in_reset.spice
 
+* The readout holds bias_en high from its own supply.
+Xbias_en bias_en vdd vdd 0 sg13g2_buf_2
+
 .control
 set num_threads=1
 tran 20n 211u 0 50n

@@ -256,7 +256,7 @@ C {lab_pin.sym} 6230 -400 0 0 {name=l159 lab=bias_en}
 C {lab_pin.sym} 6270 -430 0 1 {name=l160 lab=bias_enb}
 C {lab_pin.sym} 6270 -370 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 6270 -400 0 1 {name=l162 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6700 -400 0 0 {name=M31 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6700 -400 0 0 {name=M31 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6680 -400 0 0 {name=l163 lab=bias_enb}
 C {lab_pin.sym} 6720 -430 0 1 {name=l164 lab=nbias}
 C {lab_pin.sym} 6720 -370 0 1 {name=l165 lab=vss}
@@ -274,7 +274,7 @@ C {lab_pin.sym} 7170 -760 0 1 {name=l174 lab=vdd}
 T {switch: bias_en low opens the kick path} 5740 -175 0 0 0.2 0.2 {}
 T {STANDBY} 6190 -900 0 0 0.4 0.4 {}
 T {bias_en inverter} 6190 -535 0 0 0.2 0.2 {}
-T {nbias clamp: 0.5 um long to keep its} 6640 -355 0 0 0.2 0.2 {}
-T {leakage far below the diode's 100 nA} 6640 -335 0 0 0.2 0.2 {}
+T {nbias clamp, minimum size: a 0.5/0.5 um device} 6640 -355 0 0 0.2 0.2 {}
+T {leaks 3 % of the diode current at ff_hot} 6640 -335 0 0 0.2 0.2 {}
 T {pbias clamp} 6640 -715 0 0 0.2 0.2 {}
 T {re-arms sense: 150 fF in under 50 ns} 7090 -715 0 0 0.2 0.2 {}

@@ -267,3 +267,14 @@ shorter, so the decks that time firings at high currents (linearity, pixel and t
 decks) keep chgtol = 1e-17, and so does the short leakage deck. The three line benches at about
 1 nA (uniform, array and line_pixels) and tfns, which judges the order and count of first spikes
 and the time-out rather than any rate, run with the default.
+
+## The nbias clamp leaked 3 % of the reference current
+
+The first cut of the standby clamp on nbias (M31) was a 0.5/0.5 um NMOS, long enough, we
+thought, to keep its off current small. The kit's lv NMOS leaks more at 0.5 um than at the
+minimum length, because of its halo implant: at ff_hot, with VGS = 0 and VDS = 1.32 V, a 1 um
+wide device leaks 1.1 nA at 0.13 um, 7.7 nA at 0.5 um and 3.2 nA at 4 um. In a run of the
+reference alone with its gate loads outside CI (schematic, ff_hot) the clamp took 3.8 nA from
+the 134 nA diode, and ibias fell by 2.9 %. At the minimum size (0.15/0.13 um) it falls by
+0.2 %, and the clamp still pulls nbias to vss within tens of nanoseconds. Without a clamp, the
+same run drew 661 nA in standby, because nbias rose on leakage and the core half woke.
