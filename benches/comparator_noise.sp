@@ -13,7 +13,7 @@ Vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Vvref vref_source 0 dc {vdd - 0.4} pwl(0 0 10u {vdd - 0.4})
 Rvref vref_source vref 1k
 Cvref vref 0 20p
-Xref vdd 0 nbias pbias ibias_meter reference
+Xref vdd 0 nbias pbias ibias_meter vdd reference
 Vibias vdd ibias_meter 0
 * The line macro's extraction puts 400 fF of wiring on nbias and 85 fF on pbias outside this
 * pixel and the reference.

@@ -11,7 +11,7 @@ Vpixel vdd vdd_pixel 0
 Vvref vref_source 0 pwl(0 0 1u {vdd - 0.4})
 Rvref vref_source vref 1k
 Cvref vref 0 20p
-Xref vdd 0 nbias pbias ibias reference
+Xref vdd 0 nbias pbias ibias vdd reference
 Vibias vdd ibias 0
 
 * PIXEL AT 20 nA
@@ -46,7 +46,7 @@ Xw_low req_low 0 cparasitic C=21f
 Vvref_ramp vref_ramp_source 0 pwl(0 0 1u {vdd - 0.4})
 Rvref_ramp vref_ramp_source vref_ramp 1k
 Cvref_ramp vref_ramp 0 20p
-Xref_ramp vdd 0 nbias_ramp pbias_ramp ibias_ramp reference
+Xref_ramp vdd 0 nbias_ramp pbias_ramp ibias_ramp vdd reference
 Vibias_ramp vdd ibias_ramp 0
 Xpd_mid pd_mid 0 photodiode iph=0
 Bmid pd_mid 0 I = 1n + 19n * 0.5 * (1 + tanh((v(pd_mid) - v(vref_ramp) - 8m) / 0.3m))

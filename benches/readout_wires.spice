@@ -3,9 +3,11 @@
 * The readout lies outside the macro, so these wires are not drawn and their loads are
 * estimated at about 0.1 fF/um of minimum Metal2 with its neighbours. rst and req run from each
 * pixel's pin on the macro's lower edge 50 um down to the readout, placed under the middle of
-* the array, and along to it; tstart and tmo run from the timer's pins.
+* the array, and along to it; tstart and tmo run from the timer's pins, and bias_en from the
+* reference's.
 Xwire_tstart tstart 0 cparasitic C=15f
 Xwire_tmo tmo 0 cparasitic C=15f
+Xwire_bias_en bias_en 0 cparasitic C=25f
 Xwire_rst0 rst0 0 cparasitic C=17f
 Xwire_rst1 rst1 0 cparasitic C=13f
 Xwire_rst2 rst2 0 cparasitic C=9f

@@ -6,7 +6,7 @@ Vsupply supply 0 pwl(0 0 1u 0 11u {vdd})
 Rsupply supply vdd 100
 
 * REFERENCE
-Xdut vdd 0 nbias pbias ibias reference
+Xdut vdd 0 nbias pbias ibias vdd reference
 Vsense vdd ibias 0
 
 * GATE-LINE LOADS

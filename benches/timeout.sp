@@ -9,7 +9,7 @@ Csupply vdd 0 100p
 Vtimer vdd vdd_timer 0
 
 * REFERENCE
-Xref vdd 0 nbias pbias ibias reference
+Xref vdd 0 nbias pbias ibias vdd reference
 Vibias vdd ibias 0
 
 * NBIAS LOADS OF THE LINE

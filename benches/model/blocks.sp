@@ -6,7 +6,7 @@
 .include benches/supply.spice
 
 * BIAS
-Xref vdd 0 nbias pbias ibias_meter reference
+Xref vdd 0 nbias pbias ibias_meter vdd reference
 * The line macro's extraction puts 400 fF of wiring on nbias and 85 fF on pbias outside this
 * pixel and the reference.
 Xwire_nbias nbias 0 cparasitic C=400f

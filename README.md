@@ -6,7 +6,7 @@ probes: a global reset starts every pixel from VDD at once, the most strongly li
 first, and the readout reports the first 2^n addresses or stops at an RC time-out. Between
 frames each pixel fires at f = Iph / (C (VDD - Vref)), with Vref a bench voltage 0.4 V below VDD
 and C the whole capacitance of its pd node (about 1.1 pF). The analog line is one hard macro,
-`line` (741.7 um by 56.6 um, with its LEF), drawn and extracted, and the readout is
+`line` (742.6 um by 56.6 um, with its LEF), drawn and extracted, and the readout is
 synthesisable SystemVerilog. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ```

@@ -25,6 +25,7 @@ from {{run}}. The plots come from the same run.
 | ibias | output | the reference's 100 nA sink, for test |
 | clk | input | readout clock, 20 MHz |
 | rst_n | input | asynchronous reset, low active, released on clk through two flops |
+| en | input | enable, asynchronous, synchronised by two flops; low puts the line in standby |
 | cnt_en, tmo_en, hold | input | mode pins, asynchronous, synchronised by two flops |
 | n_sel[1:0] | input | a frame ends after 2^n_sel grants (1, 2, 4 or 8) when cnt_en is high |
 | tmo_sel[1:0] | input | a frame times out after 2^tmo_sel timer periods when tmo_en is high |
@@ -33,8 +34,8 @@ from {{run}}. The plots come from the same run.
 | ev_frame | output | one clock at the end of every frame |
 | ev_timeout | output | one clock, with ev_frame, when the frame ended by time-out |
 
-The pixels' rst and req and the timer's tstart and tmo run between the line and the readout
-inside the block.
+The pixels' rst and req, the timer's tstart and tmo and the reference's bias_en run between the
+line and the readout inside the block.
 
 ## Modes
 
@@ -51,6 +52,33 @@ of any mode pin during a frame ends the frame with a global reset, and releasing
 global reset. In every mode but free-running a granted pixel stays in reset until the frame
 ends, so each pixel is reported at most once a frame and the order of the addresses is the order
 of brightness.
+
+## Standby
+
+With en low the readout holds bias_en low and rst[7:0] and tstart high, clears its counters and
+reports no event. A frame that standby cuts short is dropped without an ev_frame. bias_en low
+turns the reference off: nbias is clamped to vss and pbias to vdd, the start-up's kick path is
+opened, and its sense node is pulled to vdd, so that it kicks again at the next wake-up. Each
+pixel is held in reset with its trip node pulled low, and the timer is precharged with s2 held
+low and oa held high, so no node floats and the line draws only leakage. A lit pixel's
+photocurrent still flows from vdd through its closed reset switch. That current belongs to the
+light, not to the line, so the standby current below is given in the dark. rst_n low also puts
+the readout in standby, and it stays there after rst_n is released until en is seen high.
+
+When en rises, bias_en follows after the two synchronising flops and the state register. The
+readout then waits 640 clocks (32 us at 20 MHz) with every pixel and the timer still in reset,
+while the reference settles (the wake-up below), and starts with a global reset. en falling at
+any point of the wait or of the global reset returns the readout to standby at once. The shortest
+standby is one clock of bias_en low, for an en low across one rising edge of clk.
+
+```
+clk        _|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_
+en         ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+bias_en    ____________/‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+rst[7:0]   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾\__________  first frame
+tstart     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾\__________
+                       |<---- wait, 640 clk ---->|<- global reset, 32 clk ->|
+```
 
 ## Readout timing
 
@@ -115,7 +143,7 @@ Centroid error against spot position, first-eight-spikes readout on the model li
 
 ## Layout
 
-The macro is 741.7 um by 56.6 um. The timer, a 3 um channel for the supplies and nbias, the
+The macro is 742.6 um by 56.6 um. The timer, a 3 um channel for the supplies and nbias, the
 reference and the array stand side by side with their lower edges on one line, and the reference
 abuts the array, whose vss and vdd rails and nbias and pbias tracks it meets at the same heights.
 `make layout` writes `build/layout/line.gds` and its LEF abstract `build/layout/line.lef`, in
@@ -127,7 +155,7 @@ which every shape but the pins is an obstruction.
 | vref | right, on the array's vref track | Metal3 |
 | pd0..7, rst0..7, req0..7 | lower, at each pixel | Metal4 |
 | tstart, tmo | lower, at the timer | Metal4 |
-| ibias | lower, at the reference | Metal4 |
+| ibias, bias_en | lower, at the reference | Metal4 |
 
 ![line macro](line_layout.png)
 
@@ -136,9 +164,10 @@ The unit pixel is 39.2 um by 42.4 um, and the array of eight units between two d
 
 ![unit pixel](pixel_layout.png)
 
-The reference (96.9 um by 41.9 um) holds M1 in the middle of its four units with a dummy at each
+The reference (97.8 um by 42.8 um) holds M1 in the middle of its four units with a dummy at each
 end, the PMOS mirror split into two fingers a side as M3 M4 M4 M3, and its twenty resistor strips
-side by side between two dummy strips. The start-up chain has a row of its own.
+side by side between two dummy strips. The start-up chain has a row of its own, and the standby
+switches sit at the right end of the NMOS and PMOS rows.
 
 ![reference](reference_layout.png)
 
