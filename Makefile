@@ -140,7 +140,7 @@ signoff: all
 # signoff sim exits 1 when a row is missed, and such a miss belongs in the record, so only
 # other codes stop here. The report fails on any run that gave no value.
 CROSSINGS := benches/crossings.toml
-CROSSING_BENCHES := pixel timeout settling leakage
+CROSSING_BENCHES := pixel timeout settling leakage standby wake_up
 CROSSING_RUN := build/signoff/crossings
 
 crossings: all
