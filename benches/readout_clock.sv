@@ -10,8 +10,10 @@ module readout_clock (
     input  logic       hold,
     input  logic [1:0] n_sel,
     input  logic [1:0] tmo_sel,
+    input  logic       en,
     output logic [7:0] rst,
-    output logic       tstart
+    output logic       tstart,
+    output logic       bias_en
 );
 
     logic       clk = 1'b0;

@@ -1,12 +1,14 @@
-// Readout of the sunline pixel line: arbiter, address encoder, winner counter and time-out path.
+// Readout of the sunline pixel line: arbiter, encoder, winner counter, time-out path and standby.
 `timescale 1ns / 1ps
 
 module readout #(
     parameter int PIXELS = 8,
-    parameter int RESET_CLOCKS = 32
+    parameter int RESET_CLOCKS = 32,
+    parameter int WAKE_CLOCKS = 640
 ) (
     input  logic                        clk,
     input  logic                        rst_n,
+    input  logic                        en,
     input  logic [PIXELS-1:0]           req,
     input  logic                        tmo,
     input  logic                        cnt_en,
@@ -14,6 +16,7 @@ module readout #(
     input  logic                        hold,
     input  logic [1:0]                  n_sel,
     input  logic [1:0]                  tmo_sel,
+    output logic                        bias_en,
     output logic [PIXELS-1:0]           rst,
     output logic                        tstart,
     output logic                        ev_valid,
@@ -25,8 +28,9 @@ module readout #(
     localparam int ADDRESS_BITS = $clog2(PIXELS);
     localparam int MODE_BITS = 7;
     localparam int TIMER_BITS = $clog2(RESET_CLOCKS + 1);
+    localparam int WAKE_BITS = $clog2(WAKE_CLOCKS + 1);
 
-    typedef enum logic [1:0] {GLOBAL_RESET, FRAME, HOLD} state_t;
+    typedef enum logic [2:0] {STANDBY, WAKE, GLOBAL_RESET, FRAME, HOLD} state_t;
 
     // RESET SYNCHRONISER
     // rst_n asserts at once and is released on clk, two flops later.
@@ -44,6 +48,7 @@ module readout #(
     logic [PIXELS-1:0]    req_meta, req_sync, req_last;
     logic                 tmo_meta, tmo_sync, tmo_last;
     logic [MODE_BITS-1:0] mode_meta, mode_sync, mode_last, mode_frame;
+    logic                 en_meta, en_sync;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -54,6 +59,8 @@ module readout #(
             mode_meta <= '0;
             mode_sync <= '0;
             mode_last <= '0;
+            en_meta   <= 1'b0;
+            en_sync   <= 1'b0;
         end else begin
             req_meta  <= req;
             req_sync  <= req_meta;
@@ -62,6 +69,8 @@ module readout #(
             mode_meta <= {hold, cnt_en, tmo_en, n_sel, tmo_sel};
             mode_sync <= mode_meta;
             mode_last <= mode_sync;
+            en_meta   <= en;
+            en_sync   <= en_meta;
         end
 
     logic       hold_sync;
@@ -73,6 +82,7 @@ module readout #(
 
     // FRAME CONTROL
     state_t                state;
+    logic [WAKE_BITS-1:0]  wake_count;
     logic [TIMER_BITS-1:0] reset_count;
     logic [PIXELS-1:0]     pending, granted;
     logic [3:0]            grants, timeouts;
@@ -107,7 +117,8 @@ module readout #(
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            state         <= GLOBAL_RESET;
+            state         <= STANDBY;
+            wake_count    <= '0;
             reset_count   <= TIMER_BITS'(RESET_CLOCKS);
             mode_frame    <= '0;
             req_last      <= '0;
@@ -128,7 +139,32 @@ module readout #(
             req_last   <= req_sync;
             tmo_last   <= tmo_sync;
 
-            case (state)
+            // Standby wins over every state and over hold. A frame that it cuts is dropped without
+            // an ev_frame.
+            if (!en_sync) begin
+                state         <= STANDBY;
+                pending       <= '0;
+                granted       <= '0;
+                grants        <= '0;
+                timeouts      <= '0;
+                restart_count <= '0;
+            end else case (state)
+                STANDBY: begin
+                    state      <= WAKE;
+                    wake_count <= WAKE_BITS'(WAKE_CLOCKS);
+                end
+
+                // The wait runs its full length under hold too, so that a short hold can't start
+                // a frame before the reference has settled. The global reset takes up the hold.
+                WAKE: begin
+                    if (wake_count > 1) begin
+                        wake_count <= wake_count - 1'b1;
+                    end else begin
+                        state       <= GLOBAL_RESET;
+                        reset_count <= TIMER_BITS'(RESET_CLOCKS);
+                    end
+                end
+
                 // Edges and pending requests are dropped here, so a request in flight when the frame
                 // ended is never granted in the next one.
                 GLOBAL_RESET: begin
@@ -187,7 +223,7 @@ module readout #(
                     end
                 end
 
-                default: state <= GLOBAL_RESET;
+                default: state <= STANDBY;
             endcase
         end
 
@@ -197,11 +233,13 @@ module readout #(
     // time-out is off.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            rst    <= '1;
-            tstart <= 1'b1;
+            bias_en <= 1'b0;
+            rst     <= '1;
+            tstart  <= 1'b1;
         end else begin
-            rst    <= (state == FRAME) ? granted : '1;
-            tstart <= state != FRAME || !frame_tmo_en || restart_count != 0;
+            bias_en <= state != STANDBY;
+            rst     <= (state == FRAME) ? granted : '1;
+            tstart  <= state != FRAME || !frame_tmo_en || restart_count != 0;
         end
 
 endmodule

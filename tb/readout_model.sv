@@ -4,6 +4,8 @@
 module readout_model (
     input  logic       clk,
     input  logic       rst_n,
+    input  int         wake_clocks,  // clocks of biased wait before the first global reset
+    input  logic       en,
     input  logic [7:0] req,
     input  logic       tmo,
     input  logic       cnt_en,
@@ -11,6 +13,7 @@ module readout_model (
     input  logic       hold,
     input  logic [1:0] n_sel,
     input  logic [1:0] tmo_sel,
+    output logic       bias_en,
     output logic [7:0] rst,
     output logic       tstart,
     output logic       ev_valid,
@@ -30,16 +33,18 @@ module readout_model (
         logic [1:0] tmo_sel;
     } mode_t;
 
-    typedef enum {RESETTING, RUNNING, HELD} phase_t;
+    typedef enum {ASLEEP, WAKING, RESETTING, RUNNING, HELD} phase_t;
 
     // Every input is seen through two flops. The value one clock older than the seen one gives
     // the rising edges.
     logic [7:0] req_first, req_seen, req_before;
     logic       tmo_first, tmo_seen, tmo_before;
     mode_t      mode_first, mode_seen, mode_before;
+    logic       en_first, en_seen;
 
     phase_t     phase;
     int         released;        // clocks since rst_n rose, up to RELEASE_CLOCKS
+    int         awake_clocks;    // clocks already spent biased before the global reset
     int         window_clocks;   // clocks already spent in the global reset
     mode_t      frame_mode;
     logic [7:0] waiting;         // requests not yet granted in this frame
@@ -56,6 +61,13 @@ module readout_model (
             if (flags[i]) return 3'(i);
         return 3'd0;
     endfunction
+
+    // Standby drops whatever the line was doing, a frame included, and sends no event for it.
+    task automatic sleep();
+        phase    = ASLEEP;
+        waiting  = '0;
+        in_reset = '0;
+    endtask
 
     task automatic enter_window();
         phase         = RESETTING;
@@ -88,10 +100,11 @@ module readout_model (
             mode_first  = '0;
             mode_seen   = '0;
             mode_before = '0;
+            en_first    = 1'b0;
+            en_seen     = 1'b0;
             frame_mode  = '0;
-            waiting     = '0;
-            in_reset    = '0;
-            enter_window();
+            sleep();
+            bias_en    <= 1'b0;
             rst        <= '1;
             tstart     <= 1'b1;
             ev_valid   <= 1'b0;
@@ -102,9 +115,10 @@ module readout_model (
             released++;
         end else begin
             // OUTPUTS OF THE ENDING CYCLE
-            // rst and tstart are registered, so they show the phase of the cycle before.
-            rst    <= (phase == RUNNING) ? in_reset : '1;
-            tstart <= phase != RUNNING || !frame_mode.tmo_en || restart_left > 0;
+            // bias_en, rst and tstart are registered, so they show the phase of the cycle before.
+            bias_en <= phase != ASLEEP;
+            rst     <= (phase == RUNNING) ? in_reset : '1;
+            tstart  <= phase != RUNNING || !frame_mode.tmo_en || restart_left > 0;
 
             new_requests = req_seen & ~req_before;
             timer_edge   = tmo_seen && !tmo_before;
@@ -113,7 +127,22 @@ module readout_model (
             ev_timeout  <= 1'b0;
 
             // SEQUENCES
+            // A low en is obeyed in every phase before anything else, hold included.
+            if (!en_seen) sleep();
+
             case (phase)
+                ASLEEP:
+                    if (en_seen) begin
+                        phase        = WAKING;
+                        awake_clocks = 0;
+                    end
+
+                // The reference settles for the whole wait, held or not.
+                WAKING: begin
+                    awake_clocks++;
+                    if (awake_clocks >= wake_clocks) enter_window();
+                end
+
                 HELD:
                     if (!mode_seen.hold) enter_window();
 
@@ -172,6 +201,8 @@ module readout_model (
             mode_before = mode_seen;
             mode_seen   = mode_first;
             mode_first  = pins;
+            en_seen     = en_first;
+            en_first    = en;
         end
     end
 

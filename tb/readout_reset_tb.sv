@@ -10,16 +10,20 @@ module readout_reset_tb;
     always #25 clk = ~clk;
 
     logic       rst_n;
+    logic       en;
     logic [7:0] req;
     logic       tmo;
     logic       cnt_en, tmo_en, hold;
     logic [1:0] n_sel, tmo_sel;
 
     logic [7:0] rst;
-    logic       tstart, ev_valid, ev_frame, ev_timeout;
+    logic       bias_en, tstart, ev_valid, ev_frame, ev_timeout;
     logic [2:0] ev_addr;
 
     readout dut (.*);
+
+    // Each trial runs past the wake-up wait, so that frames come after the release too.
+    int wake_clocks = dut.WAKE_CLOCKS;
 
     int seed = 5;
     int unknown = 0;
@@ -30,22 +34,22 @@ module readout_reset_tb;
     endfunction
 
     function automatic int unknown_bits();
-        logic [14:0] outputs;
+        logic [15:0] outputs;
         int          count;
 
-        outputs = {rst, tstart, ev_valid, ev_addr, ev_frame, ev_timeout};
+        outputs = {bias_en, rst, tstart, ev_valid, ev_addr, ev_frame, ev_timeout};
         count   = 0;
-        for (int b = 0; b < 15; b++)
+        for (int b = 0; b < 16; b++)
             if (outputs[b] !== 1'b0 && outputs[b] !== 1'b1) count++;
         return count;
     endfunction
 
     task automatic inputs_unknown();
-        {req, tmo, cnt_en, tmo_en, hold, n_sel, tmo_sel} = 'x;
+        {en, req, tmo, cnt_en, tmo_en, hold, n_sel, tmo_sel} = 'x;
     endtask
 
     task automatic inputs_random();
-        {req, tmo, cnt_en, tmo_en, hold, n_sel, tmo_sel} = 16'($random(seed));
+        {en, req, tmo, cnt_en, tmo_en, hold, n_sel, tmo_sel} = 17'($random(seed));
     endtask
 
     // lands on a random odd picosecond inside the clock after the next rising edge
@@ -63,8 +67,9 @@ module readout_reset_tb;
         if (count != 0) begin
             unknown += count;
             if (unknown == count)
-                $display("trial %0d: %0d unknown output bits %s, rst %b tstart %b ev %b %b %b %b",
-                         trial, count, phase, rst, tstart, ev_valid, ev_addr, ev_frame, ev_timeout);
+                $display("trial %0d: %0d unknown output bits %s, bias_en %b rst %b tstart %b %s",
+                         trial, count, phase, bias_en, rst, tstart,
+                         $sformatf("ev %b %b %b %b", ev_valid, ev_addr, ev_frame, ev_timeout));
         end
     endtask
 
@@ -89,17 +94,19 @@ module readout_reset_tb;
             rst_n = 1'b1;
             inputs_random();
             hold = draw(0, 7) == 0;
+            en   = draw(0, 7) != 0;
 
-            for (int c = 0; c < AFTER_CLOCKS; c++) begin
+            for (int c = 0; c < wake_clocks + AFTER_CLOCKS; c++) begin
                 sample("after release", trial);
                 #((2 * draw(0, 24_999) + 1) * 0.001);
                 req = 8'($random(seed)) & 8'($random(seed));
                 tmo = draw(0, 15) == 0;
                 if (draw(0, 99) == 0) {cnt_en, tmo_en, n_sel, tmo_sel} = 6'($random(seed));
+                if (draw(0, 999) == 0) en = ~en;
             end
         end
 
-        $display("%0d trials, %0d samples of 15 output bits", TRIALS, samples);
+        $display("%0d trials, %0d samples of 16 output bits", TRIALS, samples);
         $display("reset_x = %0d", unknown);
         $finish;
     end

@@ -6,7 +6,7 @@ module readout_tb;
     localparam int WINDOW = 32;
     localparam real STEP_NS = 9.974;
     localparam int STEPS_PER_CLOCK = 5;
-    localparam int MAX_CYCLES = 1_000_000;
+    localparam int MAX_CYCLES = 4_000_000;
     localparam int SEGMENTS = 200;
 
     // CLOCK AND PINS
@@ -14,11 +14,13 @@ module readout_tb;
     always #25 clk = ~clk;
 
     logic       rst_n;
+    logic       en;
     logic [7:0] req;
     logic       tmo = 1'b0;
     logic       cnt_en, tmo_en, hold;
     logic [1:0] n_sel, tmo_sel;
 
+    logic       bias_en, model_bias_en;
     logic [7:0] rst, model_rst;
     logic       tstart, model_tstart;
     logic       ev_valid, model_ev_valid;
@@ -27,14 +29,18 @@ module readout_tb;
     logic       ev_timeout, model_ev_timeout;
 
     readout dut (
-        .clk, .rst_n, .req, .tmo, .cnt_en, .tmo_en, .hold, .n_sel, .tmo_sel,
-        .rst, .tstart, .ev_valid, .ev_addr, .ev_frame, .ev_timeout
+        .clk, .rst_n, .en, .req, .tmo, .cnt_en, .tmo_en, .hold, .n_sel, .tmo_sel,
+        .bias_en, .rst, .tstart, .ev_valid, .ev_addr, .ev_frame, .ev_timeout
     );
 
+    // The wait is read from the RTL, whose parameter will follow the reference's wake-up time.
+    int wake_clocks = dut.WAKE_CLOCKS;
+
     readout_model model (
-        .clk, .rst_n, .req, .tmo, .cnt_en, .tmo_en, .hold, .n_sel, .tmo_sel,
-        .rst(model_rst), .tstart(model_tstart), .ev_valid(model_ev_valid),
-        .ev_addr(model_ev_addr), .ev_frame(model_ev_frame), .ev_timeout(model_ev_timeout)
+        .clk, .rst_n, .wake_clocks, .en, .req, .tmo, .cnt_en, .tmo_en, .hold, .n_sel, .tmo_sel,
+        .bias_en(model_bias_en), .rst(model_rst), .tstart(model_tstart),
+        .ev_valid(model_ev_valid), .ev_addr(model_ev_addr), .ev_frame(model_ev_frame),
+        .ev_timeout(model_ev_timeout)
     );
 
     // FAILURE COUNT
@@ -67,6 +73,8 @@ module readout_tb;
         cycles++;
         if (cycles > MAX_CYCLES) $fatal(1, "watchdog: the bench ran past %0d clocks", MAX_CYCLES);
 
+        if (bias_en !== model_bias_en)
+            mismatch($sformatf("bias_en %b, model %b", bias_en, model_bias_en));
         if (rst !== model_rst)
             mismatch($sformatf("rst %b, model %b", rst, model_rst));
         if (tstart !== model_tstart)
@@ -83,8 +91,10 @@ module readout_tb;
 
     // MONITORS
     // rules of every mode, on the RTL alone
-    int frames = 0, timeouts = 0, grants = 0;
-    int window_due = 0;
+    int   frames = 0, timeouts = 0, grants = 0, wakes = 0;
+    int   window_due = 0;
+    int   wake_due = 0;
+    logic bias_last = 1'b0;
 
     // grants of the frame that ended last, read one step after its ev_frame
     int         frame_grants = 0, last_frame_grants = 0;
@@ -96,7 +106,7 @@ module readout_tb;
             frame_grants++;
             frame_mask[ev_addr] = 1'b1;
         end
-        if (ev_frame || !rst_n) begin
+        if (ev_frame || !rst_n || !bias_en) begin
             last_frame_grants = frame_grants;
             last_frame_mask   = frame_mask;
             frame_grants      = 0;
@@ -118,6 +128,21 @@ module readout_tb;
             window_due--;
         end
         if (ev_frame) window_due = WINDOW;
+
+        // standby and wake-up
+        if (bias_en !== 1'b1 && (framing() || ev_valid || ev_frame || ev_timeout))
+            fail("frame or event with the line in standby");
+        if (bias_en === 1'b1 && bias_last !== 1'b1) begin
+            wakes++;
+            wake_due = wake_clocks + WINDOW;
+        end
+        if (bias_en !== 1'b1) wake_due = 0;
+        if (wake_due > 0) begin
+            if (framing() || ev_valid || ev_frame)
+                fail($sformatf("wake-up cut short, %0d clocks left", wake_due));
+            wake_due--;
+        end
+        bias_last = bias_en;
     end
 
     // PIXELS AND TIMER
@@ -137,6 +162,18 @@ module readout_tb;
     int         stim_seed = 17;
 
     assign req = fired | shot;
+
+    // clock of each pixel's last rising request, and clocks of tmo high, at the falling edge
+    int         rise_cycle [8];
+    logic [7:0] req_was = '0;
+    int         tmo_age = 0;
+
+    always @(negedge clk) begin
+        for (int i = 0; i < 8; i++)
+            if (req[i] && !req_was[i]) rise_cycle[i] = cycles;
+        req_was = req;
+        tmo_age = tmo ? tmo_age + 1 : 0;
+    end
 
     function automatic int stim_draw(input int low, input int high);
         return low + {$random(stim_seed)} % (high - low + 1);
@@ -184,6 +221,7 @@ module readout_tb;
             pixel_level[i]  = 0;
             pulse_left[i]   = 0;
             shot_left[i]    = 0;
+            rise_cycle[i]   = -1000;
         end
         #3.217;
         forever begin
@@ -273,8 +311,77 @@ module readout_tb;
         repeat (draw(1, 4)) @(posedge clk);
         off_edge();
         rst_n = 1'b1;
-        wait_frame_start(2 + WINDOW + 8, "restart");
+        wait_frame_start(wake_clocks + WINDOW + 12, "restart");
     endtask
+
+    // STANDBY HELPERS
+    // A spare pixel is dark, has not risen for 30 clocks and is not held in reset by its own grant,
+    // so that its request obeys the rules of the pixel model above.
+    function automatic int spare_pixel();
+        int first, pixel;
+
+        first = draw(0, 7);
+        for (int k = 0; k < 8; k++) begin
+            pixel = (first + k) % 8;
+            if (pixel_period[pixel] == 0 && !req[pixel] && cycles - rise_cycle[pixel] > 30
+                && !(framing() && rst[pixel] !== 1'b0))
+                return pixel;
+        end
+        return -1;
+    endfunction
+
+    task automatic shoot_spare();
+        int pixel;
+
+        pixel = spare_pixel();
+        if (pixel >= 0) shoot(pixel);
+    endtask
+
+    // Inverts en in clock `delay` from now and, for a length above zero, restores it `length`
+    // clocks later. A spare pixel fires in a clock from three before to three after each change,
+    // where the clocks allow, and the mode pins take `new_pins` in clock `pin_clock` (none if
+    // negative). Clock 0 is the one after the next rising edge.
+    task automatic toggle_en(input int delay, input int length, input int pin_clock,
+                             input logic [6:0] new_pins);
+        int first_shot, second_shot, last;
+
+        first_shot  = delay + draw(-3, 3);
+        second_shot = length > 0 ? delay + length + draw(-3, 3) : -1;
+        last        = delay + length + 3;
+        if (pin_clock > last) last = pin_clock;
+
+        for (int c = 0; c <= last; c++) begin
+            off_edge();
+            if (c == delay || (length > 0 && c == delay + length)) en = ~en;
+            if (c == first_shot || c == second_shot) shoot_spare();
+            if (c == pin_clock) set_pins(new_pins);
+        end
+    endtask
+
+    // Waits at falling edges until tmo is due `lead` clocks from now, or has been high for -lead
+    // clocks, or `limit` clocks have passed. The check runs 1 ns after the edge, once tmo_age has
+    // been counted.
+    task automatic await_timer(input int lead, input int limit);
+        for (int c = 0; c < limit; c++) begin
+            @(negedge clk);
+            #1;
+            if (lead >= 0 && !tmo && tstart === 1'b0 && timer_due - timer_level <= 5 * lead + 4)
+                return;
+            if (lead < 0 && tmo_age >= -lead) return;
+        end
+    endtask
+
+    task automatic wait_standby(input string label);
+        for (int c = 0; c < 8; c++) begin
+            @(negedge clk);
+            if (bias_en === 1'b0) return;
+        end
+        fail($sformatf("%s: bias_en still high after en fell", label));
+    endtask
+
+    function automatic logic [6:0] random_mode();
+        return mode(draw(0, 1), draw(0, 1), draw(0, 3), draw(0, 3));
+    endfunction
 
     // Follows a frame that must end by its time-out from its first clock: 2^sel timer periods,
     // each restart adding the 32 clk of tstart and at most 5 clk of synchronisers.
@@ -539,11 +646,172 @@ module readout_tb;
         end
     endtask
 
+    // STANDBY: EN HIGH FOR EVERY LENGTH
+    // From standby, en is high for 1 clock up to past the wait and the global reset, so it falls
+    // in every clock of the wait, of the window after it and of the first frame. Some trials run
+    // under hold.
+    task automatic case_wake_pulses();
+        int longest;
+
+        longest = wake_clocks + WINDOW + 16;
+        off_edge();
+        en = 1'b0;
+        wait_standby("wake pulses");
+
+        for (int length = 1; length <= longest; length++) begin
+            light(30, 300);
+            set_timer(draw(20, 200));
+            set_pins(random_mode() | (draw(0, 7) == 0 ? 7'h40 : 7'h00));
+            repeat (draw(0, 4)) @(posedge clk);
+            toggle_en(draw(0, 2), length, -1, '0);
+            wait_standby($sformatf("wake pulse %0d", length));
+        end
+
+        off_edge();
+        hold = 1'b0;
+        en   = 1'b1;
+        wait_frame_start(wake_clocks + WINDOW + 12, "wake pulses");
+        $display("standby: en high for 1 to %0d clocks done", longest);
+    endtask
+
+    // STANDBY: EN LOW FOR EVERY LENGTH
+    // From a running frame, en falls for 1 clock up to past the wait, with the mode pins changed
+    // in standby. In timed frames a time-out edge comes within three clocks of the fall. No event
+    // may come in the first 10 clocks of the frame after wake-up, because no lit pixel or timer
+    // can fire that early.
+    task automatic case_sleep_pulses();
+        int         longest, delay;
+        logic [6:0] next_mode;
+        logic       found;
+
+        longest = wake_clocks + WINDOW + 16;
+        for (int length = 1; length <= longest; length++) begin
+            light(30, 300);
+            set_timer(draw(20, 120));
+            repeat (draw(0, 40)) @(posedge clk);
+            if (tmo_en) await_timer(draw(-3, 3), 400);
+
+            next_mode = random_mode();
+            delay     = draw(0, 2);
+            toggle_en(delay, length, delay + draw(0, length - 1), next_mode);
+
+            wait_frame_start(wake_clocks + WINDOW + 12, $sformatf("sleep pulse %0d", length));
+            found = 1'b0;
+            for (int c = 0; c < 10 && !found; c++) begin
+                @(negedge clk);
+                found = ev_valid || ev_frame;
+                if (found)
+                    fail($sformatf("sleep pulse %0d: event %0d clocks into the first frame",
+                                   length, c));
+            end
+        end
+        $display("standby: en low for 1 to %0d clocks done", longest);
+    endtask
+
+    // STANDBY: EN FALLING ON EVERY CLOCK OF THE GLOBAL RESET
+    // A dark frame ends by one grant or by its time-out, and en falls `phase` clocks after the
+    // request or the time-out edge, from before the frame end to past the window.
+    task automatic case_window_phases();
+        int pixel;
+
+        for (int phase = 0; phase < WINDOW + 10; phase++)
+            for (int timed = 0; timed < 2; timed++) begin
+                dark();
+                set_timer(timed ? draw(20, 60) : draw(100, 200));
+                set_pins(timed ? mode(1'b0, 1'b1, draw(0, 3), 0)
+                               : mode(1'b1, draw(0, 1), 0, draw(0, 3)));
+                repeat (WINDOW + 8) @(posedge clk);
+                wait_frame_start(wake_clocks + WINDOW + 12, "window phases");
+
+                if (timed) begin
+                    await_timer(0, 400);
+                end else begin
+                    pixel = spare_pixel();
+                    off_edge();
+                    if (pixel >= 0) shoot(pixel);
+                end
+                toggle_en(phase, draw(1, 40), -1, '0);
+                wait_frame_start(wake_clocks + WINDOW + 12,
+                                 $sformatf("window phase %0d timed %0d", phase, timed));
+            end
+        $display("standby: en falling in every clock of the window done");
+    endtask
+
+    // STANDBY AND HOLD
+    // en low wins over hold, and a hold raised during the wait does not shorten it:
+    //   0: en falls and rises under hold, and the line comes up into hold
+    //   1: hold is dropped during standby
+    //   2: hold is raised during standby
+    //   3: hold is raised and dropped during the wait, or raised at its end
+    //   4: hold and en change within three clocks of each other
+    task automatic case_standby_hold();
+        int         variant, length, delay, held;
+        logic [6:0] running;
+
+        for (int trial = 0; trial < 40; trial++) begin
+            variant = trial % 5;
+            light(30, 300);
+            set_timer(draw(20, 200));
+            running = random_mode();
+            length  = draw(1, 80);
+            delay   = draw(0, 3);
+            repeat (draw(0, 30)) @(posedge clk);
+
+            case (variant)
+                0: begin
+                    off_edge();
+                    hold = 1'b1;
+                    repeat (draw(5, 40)) @(posedge clk);
+                    toggle_en(delay, length, -1, '0);
+                end
+                1: begin
+                    off_edge();
+                    hold = 1'b1;
+                    repeat (draw(5, 40)) @(posedge clk);
+                    toggle_en(delay, length, delay + draw(0, length - 1), running);
+                end
+                2: toggle_en(delay, length, delay + draw(0, length - 1), running | 7'h40);
+                3: begin
+                    toggle_en(delay, length, -1, '0);
+                    if (draw(0, 1)) begin
+                        repeat (draw(0, wake_clocks - 40)) @(posedge clk);
+                        off_edge();
+                        hold = 1'b1;
+                        repeat (draw(1, 20)) @(posedge clk);
+                        off_edge();
+                        hold = 1'b0;
+                    end else begin
+                        repeat (wake_clocks - 8 + draw(0, 12)) @(posedge clk);
+                        off_edge();
+                        hold = 1'b1;
+                    end
+                end
+                default: toggle_en(4, length, 4 + draw(-3, 3), running | 7'h40);
+            endcase
+
+            // a line woken under hold stays biased and idle
+            if (hold) begin
+                held = wake_clocks + WINDOW + draw(10, 60);
+                for (int c = 0; c < held; c++) @(negedge clk);
+                if (bias_en !== 1'b1 || framing())
+                    fail($sformatf("standby hold %0d: bias_en %b, rst %b, tstart %b under hold",
+                                   trial, bias_en, rst, tstart));
+                off_edge();
+                hold = 1'b0;
+            end
+            wait_frame_start(wake_clocks + WINDOW + 12, $sformatf("standby hold %0d", trial));
+        end
+        $display("standby: hold and en done");
+    endtask
+
     // RANDOM TRAFFIC
-    // Pins change one at a time, in windows and in frames, with an occasional hold or rst_n pulse.
+    // Pins change one at a time, in windows and in frames, with an occasional hold, rst_n or en
+    // pulse.
     task automatic case_random();
         logic [6:0] target, now;
-        int         length;
+        int         length, sleeps;
+
+        sleeps = 0;
 
         for (int segment = 0; segment < SEGMENTS; segment++) begin
             light(30, 600);
@@ -572,14 +840,20 @@ module readout_tb;
             end
 
             length = draw(100, 1400);
-            repeat (length) @(posedge clk);
+            if (draw(0, 9) == 0) begin
+                sleeps++;
+                toggle_en(draw(0, length), draw(1, wake_clocks + 100), -1, '0);
+            end else begin
+                repeat (length) @(posedge clk);
+            end
         end
-        $display("random traffic: %0d segments", SEGMENTS);
+        $display("random traffic: %0d segments, %0d en pulses", SEGMENTS, sleeps);
     endtask
 
     // RUN
     initial begin
         rst_n = 1'b0;
+        en    = 1'b1;
         set_pins(7'd0);
         #1.001;
 
@@ -588,13 +862,18 @@ module readout_tb;
         case_last_pair();
         case_live_changes();
         case_hold();
+        case_wake_pulses();
+        case_sleep_pulses();
+        case_window_phases();
+        case_standby_hold();
         case_random();
 
         off_edge();
         hold = 1'b0;
+        en   = 1'b1;
         repeat (200) @(negedge clk);
-        $display("%0d clocks, %0d frames, %0d time-outs, %0d grants", cycles, frames, timeouts,
-                 grants);
+        $display("%0d clocks, %0d frames, %0d time-outs, %0d grants, %0d wake-ups", cycles,
+                 frames, timeouts, grants, wakes);
         $display("failures = %0d", failures);
         $finish;
     end
