@@ -22,7 +22,7 @@ Xpd7 pd7 0 photodiode iph=1.909n iph_next=4.773p tscene={tscene}
 Xline vdd 0 vref pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
 + rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7
 + req0 req1 req2 req3 req4 req5 req6 req7
-+ tstart tmo ibias_meter line
++ tstart tmo ibias_meter bias_en line
 
 * READOUT INPUT STAGE
 * Each request and tmo enters the readout through a kit buffer, the load of its synchroniser.
@@ -37,9 +37,11 @@ Xin_req7 req7_in req7 vdd 0 sg13g2_buf_1
 Xin_tmo tmo_in tmo vdd 0 sg13g2_buf_1
 
 * POWER-ON RESET AND MODE PINS
-* rst_n is released at 40 us, after the supply ramp and the reference have settled. TFnS with time-out, n_sel = 2
-* (four winners) and tmo_sel = 1 (two timer periods); hold is pulsed across the scene change.
-Vrst_n rst_n 0 pwl(0 0 40u 0 40.01u {vdd})
+* rst_n is released at 10 us, at the end of the supply ramp, with en high, so the readout wakes
+* the line and starts its first frame after the wait. TFnS with time-out, n_sel = 2 (four
+* winners) and tmo_sel = 1 (two timer periods); hold is pulsed across the scene change.
+Vrst_n rst_n 0 pwl(0 0 10u 0 10.01u {vdd})
+Ven en 0 {vdd}
 Vcnt_en cnt_en 0 {vdd}
 Vtmo_en tmo_en 0 {vdd}
 Vhold hold 0 pwl(0 0 180u 0 180.01u {vdd} 190u {vdd} 190.01u 0)
@@ -57,14 +59,14 @@ Vtmo_sel0 tmo_sel0 0 {vdd}
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model readout_rtl d_cosim simulation="ivlng" delay=100n sim_args=["$ROOT/build/rtl/readout_clock.vvp"]
 Ain [rst_n req7_in req6_in req5_in req4_in req3_in req2_in req1_in req0_in tmo_in
-+ cnt_en tmo_en hold n_sel1 n_sel0 tmo_sel1 tmo_sel0]
++ cnt_en tmo_en hold n_sel1 n_sel0 tmo_sel1 tmo_sel0 en]
 + [d_rst_n d_req7 d_req6 d_req5 d_req4 d_req3 d_req2 d_req1 d_req0 d_tmo
-+ d_cnt_en d_tmo_en d_hold d_n_sel1 d_n_sel0 d_tmo_sel1 d_tmo_sel0] to_logic
++ d_cnt_en d_tmo_en d_hold d_n_sel1 d_n_sel0 d_tmo_sel1 d_tmo_sel0 d_en] to_logic
 Areadout [d_rst_n d_req7 d_req6 d_req5 d_req4 d_req3 d_req2 d_req1 d_req0 d_tmo
-+ d_cnt_en d_tmo_en d_hold d_n_sel1 d_n_sel0 d_tmo_sel1 d_tmo_sel0]
-+ [d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0 d_tstart] readout_rtl
-Aout [d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0 d_tstart]
-+ [rst7_out rst6_out rst5_out rst4_out rst3_out rst2_out rst1_out rst0_out tstart_out] to_analog
++ d_cnt_en d_tmo_en d_hold d_n_sel1 d_n_sel0 d_tmo_sel1 d_tmo_sel0 d_en]
++ [d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0 d_tstart d_bias_en] readout_rtl
+Aout [d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0 d_tstart d_bias_en]
++ [rst7_out rst6_out rst5_out rst4_out rst3_out rst2_out rst1_out rst0_out tstart_out bias_en_out] to_analog
 
 * READOUT OUTPUT DRIVERS
 Xout_rst0 rst0 rst0_out vdd 0 sg13g2_buf_2
@@ -76,6 +78,7 @@ Xout_rst5 rst5 rst5_out vdd 0 sg13g2_buf_2
 Xout_rst6 rst6 rst6_out vdd 0 sg13g2_buf_2
 Xout_rst7 rst7 rst7_out vdd 0 sg13g2_buf_2
 Xout_tstart tstart tstart_out vdd 0 sg13g2_buf_2
+Xout_bias_en bias_en bias_en_out vdd 0 sg13g2_buf_2
 
 * trtol = 1 (default 7) bounds the truncation error at each firing: with the default, pixels
 * within a few us of their threshold fire in the same 100 ns step as another pixel, an

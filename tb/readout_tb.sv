@@ -33,7 +33,7 @@ module readout_tb;
         .bias_en, .rst, .tstart, .ev_valid, .ev_addr, .ev_frame, .ev_timeout
     );
 
-    // The wait is read from the RTL, whose parameter will follow the reference's wake-up time.
+    // The wait is read from the RTL, so that the bench holds for any WAKE_CLOCKS.
     int wake_clocks = dut.WAKE_CLOCKS;
 
     readout_model model (

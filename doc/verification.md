@@ -19,10 +19,12 @@ readout's drivers and input buffers; the drawn cells' configuration extracts tho
 
 | Bench | Circuit | Rows |
 |---|---|---|
-| tfns | the macro with the readout in co-simulation, a spot in TFnS and then a dark scene | function_typ, function |
+| tfns | the macro with the readout in co-simulation, woken from standby after power-on, a spot in TFnS and then a dark scene | function_typ, function |
 | uniform | the macro free-running at 1 nA | pixel_sigma (12 fixed-seed mismatch samples), power |
 | leakage | the macro at 70 C, zero photocurrent, pd held at eight levels | leakage |
-| settling, startup | the macro held in reset, supply ramps of 10 us and 1 ms, ibias metered | settling, startup |
+| settling, startup | the macro held in reset with bias_en high, supply ramps of 10 us and 1 ms, ibias metered | settling, startup |
+| standby | the macro held in reset, dark, sent to standby at 40 us, 29 us after the supply ramp ends, its supply and ibias metered over two late windows, and trip, s2 and oa read against their rails | standby_current, standby_levels |
+| wake_up | the macro held in reset, woken after 100 us of standby and after one clock (50 ns) of it, ibias metered | wake_up |
 | timeout | the timer with the reference, restarted as the readout does it | timeout |
 | linearity | the unit with the reference, eight currents from 50 pA to 20 nA | linearity |
 | pixel | the unit with the reference: slope, comparator delay, one-shot, start below vref | the pixel rows of the project |
@@ -80,14 +82,23 @@ the brightest three pixels (`doc/jitter_centroid.md`).
 `make logic` runs the self-checking testbench against its reference model (`tb/`) and the reset
 test in Icarus. The testbench covers the timer held high after expiry at tmo_sel 0 to 3, every
 mode pin changed in every clock of the global reset, two pixels firing in one clock at count
-2^n - 1, hold in mid-frame with the time-out on, and 200 segments of random traffic.
+2^n - 1, hold in mid-frame with the time-out on, and 200 segments of random traffic. For the
+standby mode it raises en after standby for every length from 1 to 688 clocks (past the
+640-clock wait and into the global reset), drops en for every length from 1 to 688 clocks from
+a frame, with a mode change during standby and a time-out edge within three clocks of the
+change, drops en on every clock of a global reset after a frame ended by its count and by its
+time-out, and combines hold and en in 40 trials. Requests arrive from three clocks before to three
+clocks after every change of en, and the random traffic carries en pulses too. Two checks on
+the RTL alone require that nothing happens while bias_en is low and that every wake-up lasts
+the whole wait and global reset. The reset test drives en unknown and random like the other
+inputs and counts bias_en among the outputs.
 
 `make flow` takes the readout through the kit's stock OpenROAD flow (`flow/config.mk`) into
 `build/flow`, and `flow/flow_report.py` reads the flow's own metrics after the final route and
 the final extraction. The flow repairs and times the standard cells' slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) corners in one run, with a derate of 0.95 on early and 1.05 on late delays.
 The constraints (`flow/constraint.sdc`) cut the paths into the first flop of each synchroniser of
-req, tmo and the mode pins, and the paths from rst_n. Every output leaves 10 ns of the 50 ns
+req, tmo, en and the mode pins, and the paths from rst_n. Every output leaves 10 ns of the 50 ns
 period to what it drives. The readout is 468 cells (109 flops) on a core of about 140 um square,
 49 % full. The worst hold path is a synchroniser's step from its first to its second flop at the
 fast corner, which the flow repairs to 0.1 ns (`HOLD_SLACK_MARGIN`), and the worst setup path
@@ -100,6 +111,7 @@ runs from an output register to its port.
 | delay_cap_doubled | the one-shot's delay capacitor at twice its side in the pixel schematic, which the layout script reads | row pixel_dead_time, and row model_one_shot through the model's t_os |
 | timer_short_chain | the timer's threshold chain eight strips short in the schematic; the timer script counts the strips in the netlist, so the drawn timer is short too | row timeout at ff_hot |
 | timer_not_rearmed | the readout's timer not re-armed after a time-out edge | row logic_bench |
+| kick_switch_left_out | the switch in series with the reference's kick device left out of its schematic and layout | row standby_current |
 | switch_gate_on_pulse | a gate on the wrong track in the pixel's layout script | LVS of `pixel`, `pixel_array` and `line` |
 
 In the CI run of commit 6fbab55, the doubled delay capacitor gave dead times of 650 to 843 ns
@@ -123,6 +135,7 @@ the time-out at ss_cold (1.176 ms, 9.6 % inside 1.3 ms) and the settling at ff w
 | `make crossings` | pixel, timeout, settling and leakage at the three crossings of the specification's ranges | `doc/corners.md` |
 | `make schematic` | the specification's benches on the schematic netlists | `build/signoff/schematic` |
 | `make array-known` | the array bench with 0.5 % more capacitance on one pd | its last lines |
+| `make standby-bound` | every transistor of the line off with the whole supply across it, from the schematic netlists | `doc/standby_bound.md` |
 | `make linearity-array` | the whole extracted array, three periods at 50 pA, tt (hours) | `doc/linearity_array.md` |
 | `make budget` | the error budget from the last sign-off run | `doc/error_budget.md` |
 
