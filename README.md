@@ -7,23 +7,27 @@ first, and the readout reports the first 2^n addresses or stops at an RC time-ou
 frames each pixel fires at f = Iph / (C (VDD - Vref)), with Vref a bench voltage 0.4 V below VDD
 and C the whole capacitance of its pd node (about 1.1 pF). The analog line is one hard macro,
 `line` (742.6 um by 56.6 um, with its LEF), drawn and extracted, and the readout is
-synthesisable SystemVerilog. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+synthesisable SystemVerilog. With the readout's en pin low the line is in standby, with its
+reference off and every pixel and the timer in reset, and draws only leakage. The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ```
  line (drawn macro, make layout)
  +------------------------------------------------------------------------------------------+
  | timer            |  | reference        | pixel_array: dummy, pixel 0 .. pixel 7, dummy   |
  | C_t precharged   |  | beta multiplier, | pd[i] --+--[C_int 1 pF cmim, to vdd]            |
- | while tstart,    |  | start-up         |         +--[hv PMOS reset switch] <-- rst[i]     |
+ | while tstart,    |  | start-up,        |         +--[hv PMOS reset switch] <-- rst[i]     |
  | discharged by    |<-|--> nbias, pbias -|-------> +--[5T OTA]--[starved inverter]--        |
- | I_R/k, compared  |  | ibias (100 nA)   |              [latched one-shot] --> req[i]      |
- | with vdd-I_R R_t |  |                  | vref on every comparator                        |
+ | I_R/k, compared  |  | ibias (100 nA),  |              [latched one-shot] --> req[i]      |
+ | with vdd-I_R R_t |  | off in standby   | vref on every comparator                        |
  +------------------------------------------------------------------------------------------+
-   tstart, tmo          ibias              pd[7:0], rst[7:0], req[7:0] (lower edge); vref
+   tstart, tmo          ibias, bias_en     pd[7:0], rst[7:0], req[7:0] (lower edge); vref
 
- readout (SystemVerilog, 20 MHz): req[7:0], tmo, mode pins -> two-flop synchronisers
+ readout (SystemVerilog, 20 MHz): req[7:0], tmo, en, mode pins -> two-flop synchronisers
  -> fixed-priority arbiter -> ev_valid, ev_addr; winner counter and time-out path
  -> global reset (rst[7:0], tstart for 32 clk); a granted pixel stays in reset until then
+ -> en low: standby (bias_en low, every pixel and the timer in reset); en high: bias_en high,
+    a 640-clock wait while the reference settles, then a global reset
 ```
 
 ## Results
