@@ -123,16 +123,17 @@ fault is caught by the rows on t_os and on the dead time.
 
 ## Records outside CI
 
-`make crossings` ran the pixel, timeout, settling and leakage benches at the three crossings of
-the specification's ranges at commit 6733979 (`doc/corners.md`), on the extracted unit, timer,
-reference and macro. Every row is met there. The req width comes nearest its limit at ff with
-1.08 V and 70 C (170 ns, 42 % over 120 ns), the dead time at ss_cold (429 ns, 14 % under 500 ns),
-the time-out at ss_cold (1.176 ms, 9.6 % inside 1.3 ms) and the settling at ff with passives wcs
-(13.4 us).
+`make crossings` ran the pixel, timeout, settling, leakage, standby and wake-up benches at the
+three crossings of the specification's ranges at commit 450419f (`doc/corners.md`), on the
+extracted unit, timer, reference and macro. Every row is met there. The req width comes nearest
+its limit at ff with 1.08 V and 70 C (171 ns, 43 % over 120 ns), the dead time at ss_cold
+(438 ns, 12 % under 500 ns), the time-out at ss_cold (1.175 ms, 9.6 % inside 1.3 ms), the
+settling at ss_cold (13.3 us), the standby current at ff_hot (244 nA against 900 nA) and the
+wake-up at ff with passives wcs (15.8 us against 25.6 us).
 
 | Target | Run | Record |
 |---|---|---|
-| `make crossings` | pixel, timeout, settling and leakage at the three crossings of the specification's ranges | `doc/corners.md` |
+| `make crossings` | pixel, timeout, settling, leakage, standby and wake-up at the three crossings of the specification's ranges | `doc/corners.md` |
 | `make schematic` | the specification's benches on the schematic netlists | `build/signoff/schematic` |
 | `make array-known` | the array bench with 0.5 % more capacitance on one pd | its last lines |
 | `make standby-bound` | every transistor of the line off with the whole supply across it, from the schematic netlists | `doc/standby_bound.md` |
