@@ -54,9 +54,11 @@ Vtmo_sel0 tmo_sel0 0 {vdd}
 * The RTL runs with its 20 MHz clock and the receiver inside Icarus, so no clock edge forces
 * a time step on the line. The receiver writes every event to events.txt. d_cosim holds each
 * output for 100 ns, the longest step of the run: Icarus can't step back, and a shorter delay
-* makes ngspice cut a step that Icarus has already run past ("time reversal").
+* makes ngspice cut a step that Icarus has already run past ("time reversal"). The bridge's
+* outputs ramp in 10 ns into the kit buffers, which make the edges: with 1 ns ramps the run at
+* ff_hot stopped with "timestep too small" as eight pixels left a global reset.
 .model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd}
-.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
 .model readout_rtl d_cosim simulation="ivlng" delay=100n sim_args=["$ROOT/build/rtl/readout_clock.vvp"]
 Ain [rst_n req7_in req6_in req5_in req4_in req3_in req2_in req1_in req0_in tmo_in
 + cnt_en tmo_en hold n_sel1 n_sel0 tmo_sel1 tmo_sel0 en]

@@ -217,8 +217,8 @@ Review of the drawn macro and standby plan
 After the specification was built and signed off, the plan to draw the reference and the timer,
 put the analog line together as one macro and add a standby mode was read by a reviewer with no
 part in it, against the specification, the plan, the netlists as built, the readout RTL, the
-sign-off configurations and the failure log. Each case changed the plan. E1 and E3 belong to the
-standby mode, which is not built yet.
+sign-off configurations and the failure log. Each case changed the plan. E1 and E3 were built
+with the standby mode.
 
 .. list-table::
    :header-rows: 1
@@ -236,8 +236,11 @@ standby mode, which is not built yet.
      - high
      - A switch in series with the kick device that bias_en opens, and a PMOS that pulls the
        sense node to vdd while bias_en is low.
-     - Not built yet: planned with the standby mode, with its standby-current and wake-up rows
-       and a logic-bench case of en pulses of every length.
+     - Row standby_current at every corner (12.7, 1.8 and 244 nA at tt, ss_cold and ff_hot
+       against 900 nA in the CI run of CICOMMIT), and the planted fault kick_switch_left_out,
+       which that row catches with 27.5 to 61.9 uA. Row wake_up after 100 us of standby and
+       after one clock of it (at most 14.8 us against 25.6 us). The logic bench's en pulses of
+       every length from 1 to 688 clocks.
    * - E2
      - A cap of 200 CPU-minutes is below the floor of the rows that stay (tfns, the twelve
        mismatch samples, the array bench and linearity took about 204 at their fastest), before
@@ -255,7 +258,10 @@ standby mode, which is not built yet.
      - medium
      - An NMOS from trip to vss gated by rst, and s2 pulled low and oa high while tstart is
        high; the extra load on trip is checked against the dead-time row.
-     - Not built yet: planned with the standby mode, with a bench that prints those levels.
+     - Row standby_levels (trip in every pixel and the timer's s2 and oa within 0.04 mV of their
+       rails at every corner in the CI run of CICOMMIT, and within 0.05 mV at the crossings in
+       ``doc/corners.md``), row standby_current, and row pixel_dead_time with the trip clamp's
+       load (366, 438 and 307 ns against 500 ns, up 7 to 9 ns).
    * - E4
      - ``line`` written by its own Magic run drops rppd's EXTBlock layer from every strip, so
        the strips extract as no device and ``line`` fails LVS although the reference and the

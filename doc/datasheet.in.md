@@ -47,6 +47,8 @@ line and the readout inside the block.
 | 0 | 0 | 0 | free-running: each pixel fires at its own rate and every request is reported |
 | x | x | 1 | hold: every pixel and the timer are held in reset, and the counters are cleared |
 
+With en low the line is in standby whatever the mode pins say (see Standby below).
+
 The mode pins are sampled at the end of each global reset and hold for the whole frame. A change
 of any mode pin during a frame ends the frame with a global reset, and releasing hold ends like a
 global reset. In every mode but free-running a granted pixel stays in reset until the frame
@@ -65,11 +67,12 @@ photocurrent still flows from vdd through its closed reset switch. That current 
 light, not to the line, so the standby current below is given in the dark. rst_n low also puts
 the readout in standby, and it stays there after rst_n is released until en is seen high.
 
-When en rises, bias_en follows after the two synchronising flops and the state register. The
-readout then waits 640 clocks (32 us at 20 MHz) with every pixel and the timer still in reset,
-while the reference settles (the wake-up below), and starts with a global reset. en falling at
-any point of the wait or of the global reset returns the readout to standby at once. The shortest
-standby is one clock of bias_en low, for an en low across one rising edge of clk.
+When en rises, bias_en rises three clocks after the first edge of clk that sees en high, through
+the two synchronising flops, the state register and the output register. The readout then waits 640
+clocks (32 us at 20 MHz) with every pixel and the timer still in reset, while the reference settles
+(the wake-up below), and starts with a global reset. en falling at any point of the wait or of the
+global reset returns the readout to standby at once. The shortest standby is one clock of bias_en
+low, for an en low across one rising edge of clk.
 
 ```
 clk        _|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_

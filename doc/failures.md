@@ -278,3 +278,23 @@ reference alone with its gate loads outside CI (schematic, ff_hot) the clamp too
 the 134 nA diode, and ibias fell by 2.9 %. At the minimum size (0.15/0.13 um) it falls by
 0.2 %, and the clamp still pulls nbias to vss within tens of nanoseconds. Without a clamp, the
 same run drew 661 nA in standby, because nbias rose on leakage and the core half woke.
+
+## xschem refused the reference without a message
+
+With bias_en added to the reference's schematic but not yet to its symbol, `xschem -n -s -q`
+exited with status 10 and printed nothing, and the same file netlisted cleanly from a folder
+without the symbol. The status went away once the pin was added to `xschem/reference.sym` too,
+so a new pin goes into both files.
+
+## tfns stopped at a global reset at ff_hot
+
+In the CI run of commit 95a8760, after the readout began each run with its 640-clock wait, tfns
+at ff_hot stopped with "timestep too small" at 122.875 us, the instant at which the readout's
+bridge released all eight rst lines at the end of the second frame's global reset (node req1).
+The same deck had passed at every corner with the old timing, so this is the step-control
+fragility of the section on pixel firings above, met at a new instant. Runs outside CI on that
+deck at ff_hot compared three cures: chgtol = 1e-17 passed in 757 s, and 10 ns ramps on the
+bridge's outputs (1 ns before) passed in 358 s, with the same events as the failed run up to
+its stop. The kit's buffers between the bridge and the line make the edges that the line sees
+either way, so the bench now ramps the bridge's outputs in 10 ns, which also passed at tt and
+ss_cold with no error.
