@@ -237,7 +237,7 @@ with the standby mode.
      - A switch in series with the kick device that bias_en opens, and a PMOS that pulls the
        sense node to vdd while bias_en is low.
      - Row standby_current at every corner (12.7, 1.8 and 244 nA at tt, ss_cold and ff_hot
-       against 900 nA in the CI run of CICOMMIT), and the planted fault kick_switch_left_out,
+       against 900 nA in the CI run of 7c77d54), and the planted fault kick_switch_left_out,
        which that row catches with 27.5 to 61.9 uA. Row wake_up after 100 us of standby and
        after one clock of it (at most 14.8 us against 25.6 us). The logic bench's en pulses of
        every length from 1 to 688 clocks.
@@ -249,9 +249,11 @@ with the standby mode.
      - The total stays at or under the 246 CPU-minutes of the run at bad25c2 and under 45
        minutes on 8 cores, aiming at 30, with simulated time cut and never coverage.
      - CI wall and CPU time in the README: 1308 s and 147.1 CPU-minutes in the CI run of
-       6fbab55, with the macro's row added. The line benches at about 1 nA run at ngspice's
-       default charge tolerance, which gave the same figures in two to three times fewer steps
-       (``doc/failures.md``); no sample, corner or simulated interval was cut.
+       6fbab55, with the macro's row added, and 1502 s and 155.7 CPU-minutes in the CI run of
+       7c77d54, with the standby mode's benches, fault and logic cases. The line benches at
+       about 1 nA run at ngspice's default charge tolerance, which gave the same figures in two
+       to three times fewer steps (``doc/failures.md``); no sample, corner or simulated interval
+       was cut.
    * - E3
      - With nbias at vss in standby, the pixel's trip node and the timer's s2 and oa have no
        defined level, and a standby-current row can pass with them at a rail by chance.
@@ -259,7 +261,7 @@ with the standby mode.
      - An NMOS from trip to vss gated by rst, and s2 pulled low and oa high while tstart is
        high; the extra load on trip is checked against the dead-time row.
      - Row standby_levels (trip in every pixel and the timer's s2 and oa within 0.04 mV of their
-       rails at every corner in the CI run of CICOMMIT, and within 0.05 mV at the crossings in
+       rails at every corner in the CI run of 7c77d54, and within 0.05 mV at the crossings in
        ``doc/corners.md``), row standby_current, and row pixel_dead_time with the trip clamp's
        load (366, 438 and 307 ns against 500 ns, up 7 to 9 ns).
    * - E4

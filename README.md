@@ -32,50 +32,55 @@ reference off and every pixel and the timer in reset, and draws only leakage. Th
 
 ## Results
 
-Every figure comes from the CI run `.ci/run` of commit 6fbab55 on a clean clone with an empty
+Every figure comes from the CI run `.ci/run` of commit 7c77d54 on a clean clone with an empty
 HOME, on 2026-12-23, which ended with SIGNOFF PASS for both configurations, nothing pending,
-and all five planted faults caught. Every transistor row simulates C-only extractions: of the
+and all six planted faults caught. Every transistor row simulates C-only extractions: of the
 whole macro (line), of the unit pixel (unit), or of the timer and the reference alone. The
 margin is the distance of the worst corner's figure from its limit, as a share of the limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | View |
 |---|---|---|---|---|---|---|
 | function_typ, function: TFnS errors | 0 events | 0 | 0 | 0 | none | line with the readout |
-| linearity, 50 pA to 20 nA | 3 % | 1.29 | 1.34 | 1.35 | 55 % | unit |
-| pixel_sigma: rate sigma at 1 nA, mean of 12 samples | 2 % | 0.79 | | | 60 % | line |
-| leakage: dark-equivalent current at 70 C | 10 pA | 3.33 | 1.41 | 6.74 | 33 % | line |
+| linearity, 50 pA to 20 nA | 3 % | 1.31 | 1.36 | 1.37 | 54 % | unit |
+| pixel_sigma: rate sigma at 1 nA, mean of 12 samples | 2 % | 0.83 | | | 59 % | line |
+| leakage: dark-equivalent current at 70 C | 10 pA | 3.33 | 1.41 | 6.78 | 32 % | line |
 | power: all pixels at 1 nA | 8 uW | 5.20 | | | 35 % | line |
-| timeout: set to 1 ms | 0.7 to 1.3 ms | 0.974 | 1.176 | 0.793 | 9.6 % | timer and reference |
-| settling: 1 % after a 10 us ramp | 20 us | 12.3 | 13.2 | 11.6 | 34 % | line |
+| timeout: set to 1 ms | 0.7 to 1.3 ms | 0.974 | 1.175 | 0.793 | 9.6 % | timer and reference |
+| settling: 1 % after a 10 us ramp | 20 us | 12.4 | 13.3 | 11.5 | 33 % | line |
 | startup: 1 % after a 1 ms ramp | 20 us | 0.17 | 0.25 | 0 | 99 % | line |
-| model: against transistor rates | 2 % | 0.20 | 0.17 | 0.24 | 88 % | model, unit |
-| jitter (stretch): estimate at 50 pA | 0.5 % | 0.097 | 0.090 | 0.109 | 78 % | model, unit |
+| model: against transistor rates | 2 % | 0.21 | 0.16 | 0.24 | 88 % | model, unit |
+| jitter (stretch): estimate at 50 pA | 0.5 % | 0.096 | 0.089 | 0.109 | 78 % | model, unit |
 | centroid (stretch): first eight spikes | 0.25 pitch | 0.040 | 0.041 | 0.039 | 84 % | model |
 | logic_bench, logic_reset | 0 | 0, 0 | | | none | RTL |
 | flow_violations | 0 | 0 | | | none | routed readout |
-| flow_setup, flow_hold: slow and fast corners | at least 0 ns | 39.15, 0.107 | | | | routed readout |
-| pixel_req_width (project) | at least 120 ns | 232 | 267 | 210 | 75 % | unit |
-| pixel_dead_time at 20 nA (project) | at most 500 ns | 359 | 429 | 301 | 14 % | unit |
+| flow_setup, flow_hold: slow and fast corners | at least 0 ns | 39.03, 0.112 | | | | routed readout |
+| pixel_req_width (project) | at least 120 ns | 233 | 270 | 211 | 76 % | unit |
+| pixel_dead_time at 20 nA (project) | at most 500 ns | 366 | 438 | 307 | 12 % | unit |
 | pixel_low_start (project) | 1 | 1 | 1 | 1 | none | unit |
-| model_one_shot: t_os (project) | at most 380 ns | 264 | 309 | 238 | 19 % | model, unit |
-| array_spread: eight pixels at 1 nA (drawn) | 0.3 % | 0.0069 | 0.0062 | 0.0075 | 98 % | array |
+| model_one_shot: t_os (project) | at most 380 ns | 266 | 313 | 238 | 18 % | model, unit |
+| standby_current: en low, dark (project) | at most 900 nA | 12.7 | 1.84 | 244 | 73 % | line |
+| standby_levels: trip, s2, oa from their rails (project) | at most 50 mV | 0.003 | 0.001 | 0.038 | 99 % | line |
+| wake_up: ibias within 1 % (project) | at most 25.6 us | 14.5 | 14.8 | 13.9 | 42 % | line |
+| array_spread: eight pixels at 1 nA (drawn) | 0.3 % | 0.0069 | 0.0064 | 0.0075 | 98 % | array |
 | reference_settling, reference alone (drawn) | 20 us | 9.62 | 10.2 | 8.92 | 49 % | reference |
-| timer_period, timer alone (drawn) | 0.7 to 1.3 ms | 0.976 | 1.177 | 0.795 | 9.5 % | timer |
-| line_spread: charge to the first spike (drawn) | 0.3 % | 0.068 | 0.051 | 0.074 | 75 % | line |
+| timer_period, timer alone (drawn) | 0.7 to 1.3 ms | 0.976 | 1.176 | 0.795 | 9.5 % | timer |
+| line_spread: charge to the first spike (drawn) | 0.3 % | 0.069 | 0.052 | 0.075 | 75 % | line |
 
 In the same run `pixel`, `pixel_array`, `reference`, `timer` and `line` had no DRC error in the
 kit's KLayout deck and matched their schematics in LVS, and the LEF of `line` was true of its
 layout. The specification judges the time-out, settling and start-up rows on the schematic;
 here they run on extracted cells, the settling and start-up rows inside the macro. The logic and
 flow rows have no process corner, and the model rows use the parameters of the extracted unit at
-each corner. How each row is simulated, the planted faults and the records outside CI are in
-[doc/verification.md](doc/verification.md); the datasheet gives the pins, modes, timing and
-curves, and the error budget ([doc/error_budget.md](doc/error_budget.md)) shares the
-linearity error and the rate sigma among the pixel's error terms.
+each corner. The standby limit is the bound of every transistor of the line off with the whole
+supply across it at ff_hot, 877 nA (`doc/standby_bound.md`), and the wake-up limit leaves 128 of
+the readout's 640 clocks of wait as margin. How each row is simulated, the planted faults and the
+records outside CI are in [doc/verification.md](doc/verification.md); the datasheet gives the
+pins, modes, timing and curves, and the error budget ([doc/error_budget.md](doc/error_budget.md))
+shares the linearity error and the rate sigma among the pixel's error terms.
 
-That run took 1308 s (22 minutes) of wall time and 147.1 CPU-minutes (the `user` figure of
-`time bash .ci/run`) on 8 cores. The longest runs were the twelve mismatch samples (51 minutes
-in all), tfns (30 minutes over three corners) and linearity (25 minutes over three corners).
+That run took 1502 s (25 minutes) of wall time and 155.7 CPU-minutes (the `user` figure of
+`time bash .ci/run`) on 8 cores. The longest runs were the twelve mismatch samples (49 minutes
+in all), tfns (29 minutes over three corners) and linearity (25 minutes over three corners).
 
 ## Set-up and use
 

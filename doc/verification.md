@@ -99,7 +99,7 @@ the final extraction. The flow repairs and times the standard cells' slow (1.08 
 fast (1.32 V, -40 C) corners in one run, with a derate of 0.95 on early and 1.05 on late delays.
 The constraints (`flow/constraint.sdc`) cut the paths into the first flop of each synchroniser of
 req, tmo, en and the mode pins, and the paths from rst_n. Every output leaves 10 ns of the 50 ns
-period to what it drives. The readout is 468 cells (109 flops) on a core of about 140 um square,
+period to what it drives. The readout is 479 cells (123 flops) on a core of about 138 um square,
 49 % full. The worst hold path is a synchroniser's step from its first to its second flop at the
 fast corner, which the flow repairs to 0.1 ns (`HOLD_SLACK_MARGIN`), and the worst setup path
 runs from an output register to its port.
@@ -114,10 +114,10 @@ runs from an output register to its port.
 | kick_switch_left_out | the switch in series with the reference's kick device left out of its schematic and layout | row standby_current |
 | switch_gate_on_pulse | a gate on the wrong track in the pixel's layout script | LVS of `pixel`, `pixel_array` and `line` |
 
-In the CI run of commit 6fbab55, the doubled delay capacitor gave dead times of 650 to 843 ns
-and a model t_os of 590 to 734 ns over the corners, and the short chain gave time-outs of 0.794,
+In the CI run of commit 7c77d54, the doubled delay capacitor gave dead times of 656 to 855 ns
+and a model t_os of 590 to 738 ns over the corners, the short chain gave time-outs of 0.794,
 0.959 and 0.646 ms at tt, ss_cold and ff_hot from a timer extraction with 34 strips between its
-dummies. The model follows the t_os that it measures, so it still agrees with the transistors
+dummies, and without the kick switch the line drew 42.6, 27.5 and 61.9 uA in standby. The model follows the t_os that it measures, so it still agrees with the transistors
 under the pixel fault (within 0.23 % in a faults check at commit aa3a68b, outside CI), and the
 fault is caught by the rows on t_os and on the dead time.
 
@@ -149,25 +149,27 @@ the CI run of dad12ed (`doc/linearity_array.md`). It was not run on the macro.
 
 ## CI time
 
-The CI run of commit 6fbab55 took 1308 s of wall time and 147.1 CPU-minutes on 8 cores, with
+The CI run of commit 7c77d54 took 1502 s of wall time and 155.7 CPU-minutes on 8 cores, with
 nothing else running, the two configurations side by side (the line's at -j 8, the drawn cells'
 at -j 3). Measured from the run folders, in minutes of each run beside the others:
 
 | Bench | Runs | Minutes in all | Longest run |
 |---|---|---|---|
-| mismatch | 12 | 51.2 | 6.0 |
-| tfns | 3 | 29.7 | 11.3 |
-| linearity | 3 | 24.9 | 8.6 |
-| array (drawn) | 3 | 13.4 | 4.8 |
-| line_pixels (drawn) | 3 | 10.2 | 3.7 |
-| model, jitter, centroid | 9 | 12.3 | 2.1 |
-| startup | 3 | 5.7 | 2.1 |
-| every other bench | 21 | 12.5 | 1.9 |
+| mismatch | 12 | 48.9 | 5.8 |
+| tfns | 3 | 29.4 | 10.8 |
+| linearity | 3 | 25.2 | 8.7 |
+| array (drawn) | 3 | 14.3 | 5.0 |
+| model, jitter, centroid | 9 | 12.4 | 2.1 |
+| line_pixels (drawn) | 3 | 9.2 | 3.5 |
+| startup | 3 | 5.9 | 2.2 |
+| standby, wake_up | 6 | 4.6 | 1.5 |
+| logic | 1 | 2.5 | 2.5 |
+| every other bench | 20 | 13.2 | 2.1 |
 
-The same run at commit f13033c, before changes to the layout scripts, tests and documents that
-left every drawn shape where it was, gave the same figures in 1366 s and 151.6 CPU-minutes. The review's clean
-run at commit bad25c2, before the reference and the timer were drawn, took 2046 s and 246
-CPU-minutes. The macro added the line_spread bench and the extracted reference and timer; the
-line benches at about 1 nA and tfns dropped chgtol = 1e-17, which had held every pixel firing to
-femtosecond steps, and now run two to three times faster with the same figures
-(`doc/failures.md`). Simulated time was not cut and no sample or corner was dropped.
+The planted faults took another 388 s of the line's configuration, at its end. The standby mode
+added the standby and wake-up benches, the kick-switch fault and a logic bench about six times
+longer than before (the fault on the timer runs it again). Its first CI run, at commit 95a8760,
+took 1788 s and 190.9 CPU-minutes and failed at tfns at ff_hot (`doc/failures.md`). The review's
+clean run at commit bad25c2, before the reference and the timer were drawn, took 2046 s and 246
+CPU-minutes, and the run of commit 6fbab55, with the macro and before the standby mode, took
+1308 s and 147.1. Simulated time was not cut and no sample or corner was dropped.
