@@ -5,7 +5,7 @@ whose last line is `SIGNOFF PASS` is signed off.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/sunline.toml` | models | every row of the specification and the project's own pixel and model rows, at tt, ss_cold and ff_hot, with the planted circuit and logic faults |
+| `signoff/sunline.toml` | models | every row of the specification and the project's own pixel, model and standby rows, at tt, ss_cold and ff_hot, with the planted circuit and logic faults |
 | `signoff/drawn.toml` | analog | DRC, LVS and C-only extraction of `pixel`, `pixel_array`, `reference`, `timer` and `line`, the LEF of `line`, one short row on each drawn block alone and one on the macro, and the layout fault |
 
 ## Every bench on extracted cells
