@@ -197,7 +197,7 @@ linearity-array: all
 # for the standby row's limit.
 STANDBY_BOUND := build/signoff/standby_bound
 
-standby-bound: netlist
+standby-bound: netlist layout
 	rm -rf $(STANDBY_BOUND)
 	signoff sim benches/records.toml standby_bound --corner tt,ss_cold,ff_hot -j 3 --out $(STANDBY_BOUND)
 	$(PYTHON) benches/record_report.py $(STANDBY_BOUND) standby_bound tt ss_cold ff_hot --command "make standby-bound" \
