@@ -263,7 +263,9 @@ with the standby mode.
      - Row standby_levels (trip in every pixel and the timer's s2 and oa within 0.04 mV of their
        rails at every corner in the CI run of 7c77d54, and within 0.05 mV at the crossings in
        ``doc/corners.md``), row standby_current, and row pixel_dead_time with the trip clamp's
-       load (366, 438 and 307 ns against 500 ns, up 7 to 9 ns).
+       load (366, 438 and 307 ns against 500 ns, 6 to 9 ns more than in the CI run of
+       6fbab55). Every node of the macro in standby was read once outside CI
+       (``doc/verification.md``).
    * - E4
      - ``line`` written by its own Magic run drops rppd's EXTBlock layer from every strip, so
        the strips extract as no device and ``line`` fails LVS although the reference and the

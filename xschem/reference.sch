@@ -240,7 +240,7 @@ T {first inverter} 4840 -535 0 0 0.2 0.2 {}
 T {wide NMOS: low trip point for a weak sense} 4840 -355 0 0 0.2 0.2 {}
 T {second inverter} 5290 -535 0 0 0.2 0.2 {}
 T {second inverter} 5290 -355 0 0 0.2 0.2 {}
-T {injector: 9 to 16 uA with the core held off} 5740 -355 0 0 0.2 0.2 {}
+T {injector: 8.5 to 15 uA through M28 with the core held off} 5740 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5800 -220 0 0 {name=M28 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5780 -220 0 0 {name=l151 lab=bias_en}
 C {lab_pin.sym} 5820 -250 0 1 {name=l152 lab=kick_source}
@@ -271,10 +271,12 @@ C {lab_pin.sym} 7130 -760 0 0 {name=l171 lab=bias_en}
 C {lab_pin.sym} 7170 -790 0 1 {name=l172 lab=vdd}
 C {lab_pin.sym} 7170 -730 0 1 {name=l173 lab=sense}
 C {lab_pin.sym} 7170 -760 0 1 {name=l174 lab=vdd}
-T {switch: bias_en low opens the kick path} 5740 -175 0 0 0.2 0.2 {}
+T {switch: bias_en low opens the kick path; as M27,} 5740 -175 0 0 0.2 0.2 {}
+T {it lowers the kick by 9 %, which the pbias diode sets} 5740 -155 0 0 0.2 0.2 {}
 T {STANDBY} 6190 -900 0 0 0.4 0.4 {}
-T {bias_en inverter} 6190 -535 0 0 0.2 0.2 {}
+T {bias_en inverter, minimum: it drives only M31} 6190 -535 0 0 0.2 0.2 {}
 T {nbias clamp, minimum size: a 0.5/0.5 um device} 6640 -355 0 0 0.2 0.2 {}
-T {leaks 3 % of the diode current at ff_hot} 6640 -335 0 0 0.2 0.2 {}
-T {pbias clamp} 6640 -715 0 0 0.2 0.2 {}
+T {cut ibias by 3 % at ff_hot} 6640 -335 0 0 0.2 0.2 {}
+T {pbias clamp: 0.5/0.5 um, off it leaks under} 6640 -715 0 0 0.2 0.2 {}
+T {0.1 nA into the pbias diode at ff_hot} 6640 -695 0 0 0.2 0.2 {}
 T {re-arms sense: 150 fF in under 50 ns} 7090 -715 0 0 0.2 0.2 {}

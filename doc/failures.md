@@ -268,16 +268,17 @@ decks) keep chgtol = 1e-17, and so does the short leakage deck. The three line b
 1 nA (uniform, array and line_pixels) and tfns, which judges the order and count of first spikes
 and the time-out rather than any rate, run with the default.
 
-## The nbias clamp leaked 3 % of the reference current
+## The nbias clamp cut the reference current by 3 %
 
 The first cut of the standby clamp on nbias (M31) was a 0.5/0.5 um NMOS, long enough, we
 thought, to keep its off current small. The kit's lv NMOS leaks more at 0.5 um than at the
-minimum length, because of its halo implant: at ff_hot, with VGS = 0 and VDS = 1.32 V, a 1 um
-wide device leaks 1.1 nA at 0.13 um, 7.7 nA at 0.5 um and 3.2 nA at 4 um. In a run of the
-reference alone with its gate loads outside CI (schematic, ff_hot) the clamp took 3.8 nA from
-the 134 nA diode, and ibias fell by 2.9 %. At the minimum size (0.15/0.13 um) it falls by
-0.2 %, and the clamp still pulls nbias to vss within tens of nanoseconds. Without a clamp, the
-same run drew 661 nA in standby, because nbias rose on leakage and the core half woke.
+minimum length, as a halo implant would make it: at ff_hot, with VGS = 0 and VDS = 1.32 V, a 1
+um wide device leaks 1.1 nA at 0.13 um, 7.7 nA at 0.5 um and 3.2 nA at 4 um (one-device decks
+outside CI). In a scratch deck outside CI (not kept), at commit 97c645a, with the reference's
+schematic alone and its gate loads at ff_hot, ibias fell from 133.6 nA without a clamp to 129.8
+nA with it, by 2.9 %. At the minimum size (0.15/0.13 um) it falls by 0.2 %, and the wake_up row
+after one clock of standby stays as fast as after a long standby. Without any clamp the same
+deck drew 661 nA in standby, against 227 nA with one.
 
 ## xschem refused the reference without a message
 

@@ -42,6 +42,28 @@ photodiodes and the bench's vref source. The one-pixel benches carry the wiring 
 extraction puts on the bias lines outside the unit and the reference (400 fF on nbias, 85 fF on
 pbias) as lumped loads.
 
+## Node levels in standby
+
+The standby bench judges trip, s2 and oa against their rails. Outside CI, its decks from the CI
+run of commit 7c77d54 were run again at tt, ss_cold and ff_hot with every node of the extracted
+macro written at 199 to 200 us, and each of the 2,793 nodes between 10 % and 90 % of vdd was
+read. None of them is the input of a logic gate. They are:
+
+- vref, from the bench;
+- each pixel's mirror, the diode-connected gate of the OTA's load (1.03 V at tt), whose output
+  out sits at vdd;
+- nodes inside series stacks with no gate on them: the OTA's tail, the one-shot's sense,
+  charge_gated, clear_stack and pulse_stack2, and kick_source between the reference's kick
+  device and its switch;
+- at ss_cold, the timer's diode-connected mirror gates (p1, ncas, ncas2, ld), held by their own
+  diodes while oa and s2 are held, and its stack nodes tail, nb and q_s;
+- the inner gate nodes of the kit's PSP model;
+- two of the 66 nets that the C-only extraction gives the rppd strips, one for each strip with
+  its dummies (44 in the timer, 22 in the reference). They carry wiring capacitance only, and
+  signoff ties each to ground through 1e15 ohm, so they take any level. The strips themselves
+  are resistors between their ends, and the capacitance of their bodies is not on the
+  resistors' nodes in these extractions.
+
 ## The drawn cells' configuration
 
 | Row | Bench | Limit | Reason |
