@@ -250,7 +250,8 @@ with the standby mode.
        minutes on 8 cores, aiming at 30, with simulated time cut and never coverage.
      - CI wall and CPU time in the README: 1308 s and 147.1 CPU-minutes in the CI run of
        6fbab55, with the macro's row added, and 1502 s and 155.7 CPU-minutes in the CI run of
-       7c77d54, with the standby mode's benches, fault and logic cases. The line benches at
+       7c77d54, with the standby mode's benches, fault and logic cases (1776 s and 189.3 in
+       the run of 8beec63 on the same netlists, every bench about 20 % slower). The line benches at
        about 1 nA run at ngspice's default charge tolerance, which gave the same figures in two
        to three times fewer steps (``doc/failures.md``); no sample, corner or simulated interval
        was cut.

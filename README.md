@@ -81,6 +81,9 @@ shares the linearity error and the rate sigma among the pixel's error terms.
 That run took 1502 s (25 minutes) of wall time and 155.7 CPU-minutes (the `user` figure of
 `time bash .ci/run`) on 8 cores. The longest runs were the twelve mismatch samples (49 minutes
 in all), tfns (29 minutes over three corners) and linearity (25 minutes over three corners).
+The CI run of commit 8beec63, which changed only comments in the reference's schematic, the
+context of one fault patch and documents, gave the same figures and verdicts in 1776 s (30
+minutes) and 189.3 CPU-minutes, with every bench about 20 % slower on the same netlists.
 
 ## Set-up and use
 

@@ -188,7 +188,11 @@ at -j 3). Measured from the run folders, in minutes of each run beside the other
 | logic | 1 | 2.5 | 2.5 |
 | every other bench | 20 | 13.2 | 2.1 |
 
-The planted faults took another 388 s of the line's configuration, at its end. The standby mode
+The planted faults took another 388 s of the line's configuration, at its end. The CI run of
+commit 8beec63, with only comments, a fault patch's context and documents changed, gave the same
+figures and verdicts in 1776 s and 189.3 CPU-minutes: every bench took about 20 % longer on the
+same netlists (mismatch 62.3 minutes in all, tfns 35.5, linearity 28.9), so we read the
+difference as the host's speed, not the design's. The standby mode
 added the standby and wake-up benches, the kick-switch fault and a logic bench about six times
 longer than before (the fault on the timer runs it again). Its first CI run, at commit 95a8760,
 took 1788 s and 190.9 CPU-minutes and failed at tfns at ff_hot (`doc/failures.md`). The review's
