@@ -13,6 +13,10 @@ Rvref vref_source vref 1k
 Cvref vref 0 20p
 Xref vdd 0 nbias pbias ibias vdd reference
 Vibias vdd ibias 0
+* The line macro's extraction puts 400 fF of wiring on nbias and 85 fF on pbias outside a pixel
+* and the reference, so each reference here carries them.
+Xwire_nbias nbias 0 cparasitic C=400f
+Xwire_pbias pbias vdd cparasitic C=85f
 
 * PIXEL AT 20 nA
 * rst rises with the supply and falls at 6 us.
@@ -48,6 +52,8 @@ Rvref_ramp vref_ramp_source vref_ramp 1k
 Cvref_ramp vref_ramp 0 20p
 Xref_ramp vdd 0 nbias_ramp pbias_ramp ibias_ramp vdd reference
 Vibias_ramp vdd ibias_ramp 0
+Xwire_nbias_ramp nbias_ramp 0 cparasitic C=400f
+Xwire_pbias_ramp pbias_ramp vdd cparasitic C=85f
 Xpd_mid pd_mid 0 photodiode iph=0
 Bmid pd_mid 0 I = 1n + 19n * 0.5 * (1 + tanh((v(pd_mid) - v(vref_ramp) - 8m) / 0.3m))
 Xmid vdd 0 vref_ramp nbias_ramp pbias_ramp pd_mid rst req_mid pixel
