@@ -1,4 +1,4 @@
-sunline leakage: zero-current slope of the pd node at eight levels between vdd and vref
+sunline leakage: zero-current slope of the pd node at eight levels from the reset level to 70 mV above vref
 
 .include spice/photodiode.spice
 .include spice/line.spice
@@ -6,17 +6,20 @@ sunline leakage: zero-current slope of the pd node at eight levels between vdd a
 .include benches/readout_wires.spice
 
 * PHOTODIODES
-* A 1 nA test current, then none. Its length sets where pixel k stops: 40 mV to 330 mV below
-* vdd in eight steps, so the zero-current slope is taken from just below vdd to just above vref.
+* Each pixel is taken to its level by a test current and then left dark, so that its zero-current
+* slope is read there. The levels are 0, 5, 10, 20, 40, 80, 160 and 300 mV below vdd at 1.1 pF,
+* from the reset level down to about 70 mV above vref. Pixel 0 stays at the reset level: it is
+* dark first and takes its 100 pA test current only after tscene. The small test currents at the
+* top keep the lit slope of a few mV long enough to calibrate the node.
 * The dark current is zero, and the junction capacitance stays.
-Xpd0 pd0 0 photodiode iph=1n idark=0 iph_next=0 tscene=84u
-Xpd1 pd1 0 photodiode iph=1n idark=0 iph_next=0 tscene=129.6u
-Xpd2 pd2 0 photodiode iph=1n idark=0 iph_next=0 tscene=175.1u
-Xpd3 pd3 0 photodiode iph=1n idark=0 iph_next=0 tscene=220.7u
-Xpd4 pd4 0 photodiode iph=1n idark=0 iph_next=0 tscene=266.3u
-Xpd5 pd5 0 photodiode iph=1n idark=0 iph_next=0 tscene=311.9u
-Xpd6 pd6 0 photodiode iph=1n idark=0 iph_next=0 tscene=357.4u
-Xpd7 pd7 0 photodiode iph=1n idark=0 iph_next=0 tscene=403u
+Xpd0 pd0 0 photodiode iph=0 idark=0 iph_next=100p tscene=800u
+Xpd1 pd1 0 photodiode iph=100p idark=0 iph_next=0 tscene=95u
+Xpd2 pd2 0 photodiode iph=100p idark=0 iph_next=0 tscene=150u
+Xpd3 pd3 0 photodiode iph=200p idark=0 iph_next=0 tscene=150u
+Xpd4 pd4 0 photodiode iph=400p idark=0 iph_next=0 tscene=150u
+Xpd5 pd5 0 photodiode iph=800p idark=0 iph_next=0 tscene=150u
+Xpd6 pd6 0 photodiode iph=1.6n idark=0 iph_next=0 tscene=150u
+Xpd7 pd7 0 photodiode iph=3n idark=0 iph_next=0 tscene=150u
 
 * RESET DRIVERS
 Vrelease release 0 pwl(0 0 10u {vdd} 40u {vdd} 40.01u 0)
