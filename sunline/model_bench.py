@@ -253,6 +253,21 @@ def report(figures, p, measured):
     return lines
 
 
+def simulated_views(netlist):
+    """How each of the project's cells in a run's netlist was simulated, from its comment lines.
+
+    signoff heads each cell's part with '* NAME' for a schematic or '* NAME, extracted by Magic'
+    for a layout's extraction; the kit's standard cells are left out.
+    """
+    views = []
+    for name, view in re.findall(r"(?m)^\* (\w+)(?:, (.+?))?\s*$", Path(netlist).read_text()):
+        if not name.startswith("sg13g2_"):
+            views.append(f"{name} {view}" if view else f"{name} from its schematic")
+    if not views:
+        raise MeasureError(f"{netlist} names no cell of the project")
+    return ", ".join(views)
+
+
 def measured_rates(folder):
     folder = Path(folder)
     simulate(folder, RATES, [f"rate_{name}.txt" for name in JUDGED_CURRENTS])
@@ -269,9 +284,10 @@ def main():
         figures, p = block_run(folder)
         measured = measured_rates(folder)
         lines = report(figures, p, measured)
+        views = simulated_views(setting("SIGNOFF_NETLIST"))
     except MeasureError as error:
         sys.exit(f"model_bench: {error}")
-    print("Pixel model against the extracted unit at this corner, with the reference schematic.")
+    print(f"Pixel model against transistor runs at this corner, of {views}.")
     print("\n".join(lines))
 
 

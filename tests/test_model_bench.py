@@ -117,3 +117,37 @@ def test_reset_resistance_adds_to_the_swing():
     # 20 nA through 100 kOhm starts pd 2 mV low, so the swing is 398 mV
     assert model.rate(20e-9, p) == pytest.approx(20e-9 / (1e-12 * 0.398), rel=1e-9)
     assert math.isclose(model.rate(20e-9, model.at_current(20e-9, p)), model.rate(20e-9, p))
+
+
+# VIEWS
+
+CELLS = """* The cells of bench model
+* reference, extracted by Magic
+.subckt reference vdd vss nbias pbias ibias bias_en
+.ends
+* pixel
+.subckt pixel vdd vss vref nbias pbias pd rst req
+.ends
+* sg13g2_buf_1
+.subckt sg13g2_buf_1 X A VDD VSS
+.ends
+"""
+
+
+def test_views_name_each_cell_as_simulated(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    assert bench.simulated_views(netlist) == "reference extracted by Magic, pixel from its schematic"
+
+
+def test_views_of_two_extractions(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS.replace("* pixel\n", "* pixel, extracted by Magic\n"))
+    assert bench.simulated_views(netlist) == "reference extracted by Magic, pixel extracted by Magic"
+
+
+def test_views_of_a_netlist_without_cells_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench model\n* sg13g2_buf_1\n")
+    with pytest.raises(MeasureError):
+        bench.simulated_views(netlist)
