@@ -133,7 +133,10 @@ test: deps
 line: all
 	signoff sim signoff/sunline.toml tfns --corner tt
 
+# The commit that the run signs off, for the error budget and the datasheet
 signoff: all
+	@commit=$$(git rev-parse --short HEAD) && { [ -z "$$(git status --porcelain --untracked-files=no)" ] || commit="$$commit+changes"; } \
+		&& echo "$$commit make signoff" >build/commit.txt
 	signoff run signoff/sunline.toml -j $(JOBS)
 
 # CROSSINGS OUTSIDE CI

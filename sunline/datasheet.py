@@ -274,10 +274,11 @@ def characteristics(run):
 # DOCUMENT
 
 def render(run, template, plots, source):
-    finished, commit = run_provenance(run)
+    finished, commit, command = run_provenance(run)
     document = Path(template).read_text()
     replacements = {
-        "{{run}}": f"{source}, which finished at {finished}, at commit {commit}",
+        "{{run}}": f"{source or f'the sign-off run of `{command}`'}, which finished at {finished}, at commit {commit}"
+                   " (recorded in `build/commit.txt` by that command)",
         "{{characteristics}}": characteristics(run),
     }
     for key, replacement in replacements.items():
@@ -299,7 +300,7 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/sunline", help="folder of the sign-off run")
     parser.add_argument("--template", default="doc/datasheet.in.md")
     parser.add_argument("--out", default="doc/datasheet.md")
-    parser.add_argument("--source", default="the sign-off run of `make signoff`", help="words that name the run")
+    parser.add_argument("--source", help="words that name the run, in place of the command that the run recorded")
     arguments = parser.parse_args(argv)
     try:
         text = render(arguments.run, arguments.template, Path(arguments.out).parent, arguments.source)

@@ -285,3 +285,20 @@ def test_the_run_names_the_cells_it_simulated_as_extracted(tmp_path):
     (tmp_path / "spec" / "pixel" / "tt" / "cells.spice").unlink()
     with pytest.raises(budget.BudgetError, match="no cells.spice"):
         budget.netlist_kind(tmp_path)
+
+
+def test_provenance_reads_the_recorded_commit(tmp_path):
+    run = tmp_path / "build" / "signoff" / "sunline"
+    shutil.copytree(CASE / "spec", run / "spec")
+    (tmp_path / "build" / "commit.txt").write_text("abc1234 .ci/run\n")
+    assert budget.run_provenance(run)[1:] == ("abc1234", ".ci/run")
+
+
+@pytest.mark.parametrize("record", [None, "abc1234\n"])
+def test_provenance_without_a_full_record_fails(tmp_path, record):
+    run = tmp_path / "build" / "signoff" / "sunline"
+    shutil.copytree(CASE / "spec", run / "spec")
+    if record is not None:
+        (tmp_path / "build" / "commit.txt").write_text(record)
+    with pytest.raises(budget.BudgetError):
+        budget.run_provenance(run)
