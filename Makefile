@@ -193,13 +193,14 @@ linearity-array: all
 		--title "Linearity of the whole extracted array" -o doc/linearity_array.md
 
 # BOUND OF THE STANDBY CURRENT
-# Every transistor of the line off with the whole supply across it, at each corner: the reason
-# for the standby row's limit.
+# Every element of the extracted macro in the state that the standby bench leaves it in, at
+# each corner, beside that bench's own figure: the reason for each standby row's limit. The
+# bench fails where the standby current exceeds its bound.
 STANDBY_BOUND := build/signoff/standby_bound
 
 standby-bound: netlist layout
 	rm -rf $(STANDBY_BOUND)
-	signoff sim benches/records.toml standby_bound --corner tt,ss_cold,ff_hot -j 3 --out $(STANDBY_BOUND)
+	signoff sim benches/records.toml standby_bound --corner tt,ss_cold,ff_hot -j 2 --out $(STANDBY_BOUND)
 	$(PYTHON) benches/record_report.py $(STANDBY_BOUND) standby_bound tt ss_cold ff_hot --command "make standby-bound" \
 		--title "Bound of the standby current" -o doc/standby_bound.md
 
