@@ -252,7 +252,7 @@ proc size_of {name key} {
     }
     set value [dict get $size $name $key]
     if {$value < 1e-3} {set value [expr {$value * 1e6}]}
-    return [expr {$value / ($key eq "w" ? $scale : 1)}]
+    return [expr {double($value) / ($key eq "w" ? $scale : 1)}]
 }
 
 # TIERS

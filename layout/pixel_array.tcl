@@ -17,12 +17,14 @@ set full {vref nbias pbias}
 # before the device. The pair is split for common centroid (M1A and M1B), each half on one finger.
 
 # comparator input: tail, ABBA pair with the outputs in the middle, one-shot sense and delay reset
-set row1 {
+set row1a {
     {MT tail nbias vss}
     {M1A mirror pd tail}
     {M2A tail vref out}
     {M2B out vref tail}
     {M1B tail pd mirror}
+}
+set row1b {
     {MK4N done late vss}
     {MK2 late nbias sense}
     {MK3 sense pulse vss}
@@ -37,6 +39,8 @@ set row2b {
     {M4B out mirror vdd}
     {M3B vdd mirror mirror}
     {M5 trip out vdd}
+}
+set row2c {
     {MB1P trip_b trip vdd}
     {MK4P done late vdd}
     {MK1 late delay vdd}
@@ -97,8 +101,12 @@ set slots4 {{clear_stack pulse_stack1 hold_stack gate_stack} pulse_stack2 fired 
 set slots5 {fired trip_b early clear hold pulse rst done gate switch_on pulse_b req}
 
 # Local spines keep the comparator and delay nodes short: each passes between the gates of
-# the rows that it crosses. The other nets climb at the right of the unit.
-array set spine {pd 4.0 mirror 5.0 out 10.765 late 18.6 trip 19.92 delay 23.5}
+# the rows that it crosses. The other nets climb at the right of the unit. The one-shot's
+# devices start at fixed places right of the comparator, so that late, trip and delay keep
+# their spines whatever the comparator's sizes; out's spine is set once the pair is placed.
+array set spine {pd 4.0 mirror 5.0 late 18.6 trip 19.92 delay 23.5}
+set one_shot1_x 16.25
+set one_shot2_x 18.57
 set zone {vss vdd nbias fired hold pulse done trip_b switch_on gate early clear pulse_b rst req}
 
 # drop a device's source and drain as connect does, and climb its gate on Metal4 to its net's
@@ -131,17 +139,29 @@ set tiers 1
 set rail(1) 0
 set y [tier vss $rail(1) $slots1]
 set row1_y $y
-row sg13_lv_nmos $x0 $y 0.45 $row1
+set x [row sg13_lv_nmos $x0 $y 0.45 $row1a]
+if {$x > $one_shot1_x} {error "the comparator's row ends at $x, past the one-shot's devices"}
+row sg13_lv_nmos $one_shot1_x $y 0.45 $row1b
+set row1 [concat $row1a $row1b]
 connect 1 vss 0.25 $row1
+set out_left [lindex $term(M2A.S) 0]
+set out_right [lindex $term(M2B.D) 0]
+set spine(out) [expr {($out_left + $out_right) / 2}]
 
 set tiers 2
 set rail(2) [expr {[row_top $row1] + 0.35}]
 set y [tier vdd $rail(2) $slots2]
 set row2_y $y
 row sg13_hv_pmos [expr {$x0 + 0.4}] $y 0 $row2a
-# loads start where the pair starts, less the generated n-well margin
-row sg13_lv_pmos [expr {$term(M1A.left) - 0.31}] $y -0.17 $row2b
-set row2 [concat $row2a $row2b]
+# The loads start just left of the pair, so that the drains of M4 stand over those of M2 and
+# out climbs one straight spine between the gates of both rows.
+set x [row sg13_lv_pmos [expr {$term(M1A.left) - 0.01}] $y -0.17 $row2b]
+if {abs([lindex $term(M4A.S) 0] - $out_left) > 0.005 || abs([lindex $term(M4B.D) 0] - $out_right) > 0.005} {
+    error "the drains of M4 do not stand over those of M2"
+}
+if {$x > $one_shot2_x} {error "the loads' row ends at $x, past the one-shot's devices"}
+row sg13_lv_pmos $one_shot2_x $y -0.17 $row2c
+set row2 [concat $row2a $row2b $row2c]
 connect 2 vdd [expr {$rail(2) + 0.25}] $row2
 set row2_top [row_top $row2]
 paint_rect nwell 0 [expr {$rail(2) - 0.35}] $width $row2_top
@@ -227,6 +247,7 @@ set pair_left $term(M1A.left)
 set load_left $term(M3A.left)
 set pd_island [expr {$cint_y - 1.0}]
 set line_y [list vref $track(1.vref) nbias $track(1.nbias) pbias $track(2.pbias)]
+set load_gate_y $track(2.mirror)
 array set unit_spine [array get spine]
 set spine_vdd $spine(vdd)
 array unset spine
@@ -244,7 +265,13 @@ connect 1 vss 0.25 $pair
 set loads {}
 foreach name {M3A M4A M4B M3B} {lappend loads [list $name vdd vdd vdd]}
 row sg13_lv_pmos $load_left $row2_y -0.17 $loads
+# At the loads' length a gate's landing on the rail would sit too near its drain's drop, so
+# the gates join the vdd spine on a track of their own.
+foreach name {M3A M4A M4B M3B} {set net($name.G) dummy_gate}
+set track(2.dummy_gate) $load_gate_y
 connect 2 vdd [expr {$rail(2) + 0.25}] $loads
+paint_rect metal3 [expr {[lindex [lsort -real $reach(2.dummy_gate)] 0] - 0.15}] [expr {$load_gate_y - 0.1}] [expr {$spine_vdd + 0.15}] [expr {$load_gate_y + 0.1}]
+via_at via3 $spine_vdd $load_gate_y
 cap C1 27.3 $height
 strap [expr {$cint_right - 0.1}] [expr {$rail(4) + 0.25}] [expr {$cint_right + 1.0}]
 # the top plate lands on the bottom plate's own Metal5

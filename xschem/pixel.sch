@@ -22,42 +22,42 @@ C {lab_pin.sym} 680 -1400 0 0 {name=l4 lab=gate}
 C {lab_pin.sym} 720 -1430 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 720 -1400 0 1 {name=l6 lab=vdd}
 T {W/L 4: reset tau 20 ns at ss_cold (0.3 V overdrive); 3.3 pA off at ff, 70 C} 760 -1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -600 0 0 {name=MT l=4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -600 0 0 {name=MT l=4.1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -630 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 180 -600 0 0 {name=l8 lab=nbias}
 C {lab_pin.sym} 220 -570 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 220 -600 0 1 {name=l10 lab=vss}
-T {tail: three nbias units, 300 nA; the extracted OTA output needs the slew} 260 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -800 0 0 {name=M1 l=1.5u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail: three nbias units, 2.5 % longer for the short pair's higher tail node; the extracted OTA output needs the slew} 260 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -800 0 0 {name=M1 l=0.75u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -830 0 1 {name=l11 lab=mirror}
 C {lab_pin.sym} 180 -800 0 0 {name=l12 lab=pd}
 C {lab_pin.sym} 220 -770 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 220 -800 0 1 {name=l14 lab=vss}
-T {pair 3.75 um2 each: sigma(Vos) 3.3 mV with the loads; gate leakage 1 pA at ff, 70 C} 260 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -800 0 0 {name=M2 l=1.5u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair 3.75 um2 each: sigma(Vos) 3.3 mV with the loads; short, so M1 tunnels 2.9 pA at the reset level at ff, 70 C (14.6 pA at 1.5 um)} 260 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -800 0 0 {name=M2 l=0.75u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -830 0 1 {name=l15 lab=out}
 C {lab_pin.sym} 680 -800 0 0 {name=l16 lab=vref}
 C {lab_pin.sym} 720 -770 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 720 -800 0 1 {name=l18 lab=vss}
 T {matched to M1} 760 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1000 0 0 {name=M3 l=1.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1000 0 0 {name=M3 l=0.6u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -970 0 1 {name=l19 lab=mirror}
 C {lab_pin.sym} 180 -1000 0 0 {name=l20 lab=mirror}
 C {lab_pin.sym} 220 -1030 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 220 -1000 0 1 {name=l22 lab=vdd}
-T {load W/L 1.3 in weak inversion: M1 stays saturated up to vdd - 0.1 V, which cuts its gate leakage} 260 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -1000 0 0 {name=M4 l=1.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load W/L 8.3 at 3 um2: 73 mV less VSG than at 1.5 um raises M1's drain at the top of the swing} 260 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -1000 0 0 {name=M4 l=0.6u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -970 0 1 {name=l23 lab=out}
 C {lab_pin.sym} 680 -1000 0 0 {name=l24 lab=mirror}
 C {lab_pin.sym} 720 -1030 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 720 -1000 0 1 {name=l26 lab=vdd}
 T {matched to M3} 760 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1000 0 0 {name=M5 l=1.5u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1000 0 0 {name=M5 l=0.6u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -970 0 1 {name=l27 lab=trip}
 C {lab_pin.sym} 1180 -1000 0 0 {name=l28 lab=out}
 C {lab_pin.sym} 1220 -1030 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1220 -1000 0 1 {name=l30 lab=vdd}
-T {second stage: the load's length at 0.35 of its width, trips within 1 mV of balance; 1 um2 keeps the OTA load small} 1260 -1060 0 0 0.2 0.2 {}
+T {second stage: the load's length, so that it switches at the OTA's own levels; W/L 0.6 of the load's drives trip fast enough to cut the dead time} 1260 -1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -800 0 0 {name=M6A l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -830 0 1 {name=l31 lab=trip}
 C {lab_pin.sym} 1180 -800 0 0 {name=l32 lab=nbias}
@@ -238,10 +238,10 @@ C {lab_pin.sym} 360 1200 0 0 {name=l144 lab=fired}
 C {lab_pin.sym} 400 1230 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 400 1200 0 1 {name=l146 lab=vss}
 T {logic size} 440 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 860 0 0 {name=C2 model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 860 0 0 {name=C2 model=cap_cmim w=4.3e-6 l=4.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 830 0 1 {name=l147 lab=delay}
 C {lab_pin.sym} 700 890 0 1 {name=l148 lab=vss}
-T {27 fF, about 33 fF with its wiring: t_os 185 ns at ff_hot after extraction} 760 800 0 0 0.2 0.2 {}
+T {28 fF, about 34 fF with its wiring: req 215 ns at ff_hot after extraction} 760 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 700 0 0 {name=MK1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 730 0 1 {name=l149 lab=late}
 C {lab_pin.sym} 1080 700 0 0 {name=l150 lab=delay}
