@@ -299,3 +299,84 @@ bridge's outputs (1 ns before) passed in 358 s, with the same events as the fail
 its stop. The kit's buffers between the bridge and the line make the edges that the line sees
 either way, so the bench now ramps the bridge's outputs in 10 ns, which also passed at tt and
 ss_cold with no error.
+
+## The pd node leaked 18 pA at the reset level
+
+The leakage bench stopped 40 mV below vdd, where the CI run of 7c77d54 read 6.78 pA at ff_hot.
+Run from the reset level down (the bench at commit dccf791, still with the old comparator, on
+the extracted line at ff_hot, outside CI), it read 18.4 pA at the reset level, 5.4 mV above
+vdd, 13.2 pA 1 mV below vdd and 10.1 pA 18 mV below. The limit is 10 pA. With pd near vdd, M1
+carries the whole tail, its drain sits V_SG(M3) below vdd and its source V_GS(M1) below pd, so
+it was in triode with 15 mV across it at ff_hot and its gate tunnelled 14.6 pA (one comparator
+on a bench bias, outside CI).
+
+Fix: the pair and the loads keep their areas but are short, the pair 5/0.75 um and the loads
+5/0.6 um. That takes 68 mV off V_GS(M1) and 73 mV off V_SG(M3), and M1's gate current at the
+reset level falls to 2.9 pA on the same bench. M1 is still not saturated at the top of the
+swing (20 mV across it), but it tunnels a fifth as much. The extracted line reads 4.06 pA at
+ff_hot at the reset level, its worst level (`signoff sim` at commit 35253ea). The attempts on
+the way were runs outside CI on copies of the extracted pixel with the comparator's devices
+resized, on the pixel bench at ss_cold, where the dead time was 446 ns before the change:
+
+- The loads alone at 5/0.6 um with the second stage's PMOS M5 scaled to 1.75/0.6 um gave 458
+  ns, because the loads' wider drains load out.
+- M5 at the loads' length but smaller (0.7/0.6 and 0.5/0.6 um) gave 499 and 522 ns, and M5 at
+  1.4/1.5 um gave 528 ns. M5 must keep the loads' length to switch at the OTA's own
+  levels, and the dead time wants it strong.
+- The short pair with the short loads and M5 at 3/0.6 um gave 413 ns.
+- A level shift between M1's drain and the mirror's gate would saturate M1 (2.5 pA with an
+  ideal 150 mV shift on the one-comparator bench), but it needs a follower with a current of
+  its own inside the mirror's diode loop, which costs power and adds a loop with its own
+  stability. It was not built.
+
+The short pair lifts the tail node, and the tail's idle current rose by 1 % through its
+channel-length modulation, so the line drew 5.25 uW against 5.20 uW before. The tail is now
+4.1 um long instead of 4 um (5.19 uW). An attempt at 2.9/4 um lowered the unit's first row by
+0.1 um, and the macro then failed DRC (M3.a) where the reference's tracks meet the array's, so
+the tail keeps its width and the rows their heights. The delay capacitor grew from 4.2 to 4.3 um
+a side, because the faster comparator recovery had cut the req pulse at ff_hot from 215 to 210
+ns. With the fix the pixel bench gives dead times of 337, 425 and 266 ns and req widths of 240,
+286 and 216 ns at tt, ss_cold and ff_hot, against 373, 446 and 315 ns and 237, 275 and 215 ns
+before on the same bench (design-time runs at commit 35253ea and before it).
+
+## The pixel bench lacked the macro's bias wiring
+
+`benches/pixel.sp` ran its two references without the 400 fF on nbias and 85 fF on pbias that
+the other one-pixel benches carry for the macro's wiring. With them the old pixel's dead time
+rose by 7 to 8 ns (366, 438 and 307 ns in the CI run of 7c77d54, 373, 446 and 315 ns with the
+loads, design-time runs), and its req width by 4 to 5 ns. Every figure of the pixel bench from
+commit e5c7fe2 on is with the loads.
+
+## Widths split among fingers were rounded down
+
+The layout scripts share a device's width among its fingers with `size_of`, which divided in
+Tcl's integer arithmetic when both numbers were whole: the pair at w = 5 um with ng = 2 was
+drawn with 2 um fingers instead of 2.5 um, and LVS found W = 4 against 5. The division is now in
+floating point. Earlier widths (2.5 um on two fingers, 2 um on two) were not affected.
+
+## The array's dummy loads met DRC at their new length
+
+At 0.6 um the loads' gates stand 0.49 um from their drains, so in the dummy, where every
+terminal goes to its rail, the gate's via landing on the vdd rail came 0.19 um from the drain's
+drop (M2.b, 0.21 um). The dummy's load gates now join the vdd spine on a track of their own.
+
+## The standby bound was exceeded at ss_cold
+
+The first bound of the standby current counted every transistor of the schematic off with the
+whole supply across it, and gave 1.56 nA at ss_cold, where the CI run of 7c77d54 measured 1.84
+nA. It left out the devices that are on in standby (reset switches, clamps) and their gate
+tunnelling. The bound now takes every element of the extracted macro in its standby state
+(`benches/standby_bound.py`). A first rule of the new bound let every node that holds neither
+rail take either one, which put the pixel pair's channel at vss under a gate at vdd, 0.92 nA of
+tunnelling a finger and 64 nA at tt; an on device now keeps its channel at its group's level.
+
+## The standby current was read before it had settled
+
+The standby bench took its figure 100 to 160 us into standby. At ss_cold that read 7 to 9 %
+above the settled current, because the timer's resistor chain and p1 diode node settle on
+picoamperes: 1.837 nA at 140 us, 1.7245 nA at 2 ms, 1.6988 nA at 8 ms and 1.6925 nA from about
+15 ms on (runs of 8 and 30 ms outside CI). At tt and ff_hot it had settled within 0.5 and 0.1
+ms. Starting the bench from the standby operating point failed at ss_cold (gmin and source
+stepping, then "timestep too small"), and an `.ic` would need each corner's settled p1 level,
+which only a long run gives. The bench now reads the last 100 us of 4 ms of standby, with a 10
+us step limit, and a row judges the drift from 2 ms to 4 ms.
