@@ -24,8 +24,9 @@ Xdut vdd 0 vref nbias pbias pd rst req pixel
 Xin req_in req vdd 0 sg13g2_buf_1
 Xwire_req req 0 cparasitic C=30f
 
-* chgtol = 1e-17 keeps ngspice going through pixel firings with the kit's MOS model.
-.option method=gear chgtol=1e-17
+* chgtol = 1e-17 keeps ngspice going through pixel firings with the kit's MOS model, and trtol = 1
+* through the 3.6 nA run at ss_cold, which stopped at vref without it.
+.option method=gear chgtol=1e-17 trtol=1
 .save v(req)
 .tran 100n 580u 0 100n
 
