@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -195,6 +196,17 @@ def plot_centroid(run, path):
 
 # TABLE
 
+def standby_limits(config="signoff/sunline.toml"):
+    """The per-corner standby limits as the configuration gives them."""
+    with open(config, "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    try:
+        limits = [rows[f"standby_current_{corner}"]["max"] for corner in ("tt", "ss_cold", "ff_hot")]
+    except KeyError as error:
+        raise BudgetError(f"{config} has no standby current row or limit {error}") from None
+    return f"at most {limits[0]:g}, {limits[1]:g} and {limits[2]:g} at tt, ss_cold and ff_hot (project)"
+
+
 def text(number):
     """Three significant figures, and never an exponent for the table's magnitudes."""
     if abs(number) >= 100:
@@ -255,8 +267,11 @@ def characteristics(run):
                        "at most 20", "extracted macro"),
         characteristic("Reference start-up", "1 % of final after a 1 ms VDD ramp", corners_of("startup"), "us",
                        "at most 20", "extracted macro"),
-        characteristic("Standby current", "en low, dark, line supply and ibias sink", corners_of("standby_current"),
-                       "nA", "at most 900 (project)", "extracted macro"),
+        characteristic("Standby current", "en low, dark, line supply and ibias sink, after 4 ms",
+                       {corner: value(values, f"standby_current_{corner}", corner, path) for corner in CORNERS},
+                       "nA", standby_limits(), "extracted macro"),
+        characteristic("Standby current drift", "from 2 ms to 4 ms of standby", corners_of("standby_drift"), "%",
+                       "at most 2 (project)", "extracted macro"),
         characteristic("Standby node levels", "trip, s2 and oa from their rails", corners_of("standby_levels"), "mV",
                        "at most 50 (project)", "extracted macro"),
         characteristic("Wake-up", "bias_en rising to ibias within 1 %, worst of long and one-clock standby",

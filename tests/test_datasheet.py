@@ -52,3 +52,18 @@ def test_characteristic_takes_min_typ_and_max_over_corners():
 def test_table_numbers_carry_no_exponent():
     assert [datasheet.text(value) for value in (2045.4, 12.34, 1.266, 0.09021, 0.0)] == ["2045", "12.3", "1.27", "0.0902", "0"]
     assert datasheet.characteristic("x", "y", 5.0, "uW", "", "z") == "| x | y |  | 5 |  | uW |  | z |"
+
+
+def test_standby_limits_come_from_the_configuration(tmp_path):
+    config = tmp_path / "config.toml"
+    rows = "".join(f'[[spec]]\nname = "standby_current_{corner}"\nmax = {limit}\n\n'
+                   for corner, limit in (("ff_hot", 1200), ("tt", 70), ("ss_cold", 6.3)))
+    config.write_text(rows)
+    assert datasheet.standby_limits(config) == "at most 70, 6.3 and 1200 at tt, ss_cold and ff_hot (project)"
+
+
+def test_standby_limits_without_a_corner_row_fail(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "standby_current_tt"\nmax = 70\n')
+    with pytest.raises(BudgetError):
+        datasheet.standby_limits(config)
