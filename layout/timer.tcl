@@ -59,8 +59,27 @@ proc mirror_units {model gate} {
         if {[dict get $device model] ne $model || $g ne $gate} continue
         if {$drain eq $gate} {lappend diodes $name} else {lappend outputs $name}
     }
-    if {[llength $outputs] != 1} {error "mirror on $gate has outputs {$outputs}"}
-    return [list $diodes [lindex $outputs 0]]
+    if {[llength $outputs] == 0} {error "mirror on $gate has no output"}
+    return [list $diodes $outputs]
+}
+
+# An output of one unit, or of four: two in series, twice in parallel. The lower pair has its
+# sources on the diodes' rail. Four come back lower, upper, upper, lower, so that both pairs are
+# centred on the middle of their row of units.
+proc output_order {outputs rail} {
+    global devices
+    if {[llength $outputs] == 1} {return $outputs}
+    set upper {}
+    set lower {}
+    foreach name $outputs {
+        if {[lindex [dict get $devices $name nets] 2] eq $rail} {lappend lower $name} else {lappend upper $name}
+    }
+    if {[llength $upper] != 2 || [llength $lower] != 2} {error "output {$outputs} is not two units in series twice"}
+    set middle [lindex [dict get $devices [lindex $lower 0] nets] 0]
+    foreach name $upper {
+        if {[lindex [dict get $devices $name nets] 2] ne $middle} {error "$name does not meet the lower units at $middle"}
+    }
+    return [list [lindex $lower 0] {*}$upper [lindex $lower 1]]
 }
 
 proc nets_of {name} {
@@ -198,14 +217,21 @@ set spine(ct) [expr {$logic_width + 0.5}]
 # Each stack is one row, its two 40 um cascodes and 64 um bottom device end to end, and the
 # stacks are stacked at a 2.2 um pitch. The long channels then run along the block and the
 # block is as tall as R_t, where stacks drawn as columns would be about 150 um tall.
-# The output stack is the middle row, with a dummy stack at each end, because the ratio of
-# diode stacks to the output stack sets k and so the time-out.
+# The output stack takes the middle rows, with a dummy stack at each end, because the ratio of
+# diode stacks to the output stack sets k and so the time-out. An output of four bottom units
+# takes four rows: the output cascodes share the first upper unit's row, and the other three
+# hold dummy cascodes on vss.
 set stacks {}
+set outputs {}
 foreach gate {ncas2 ncas n2} {
-    lassign [mirror_units sg13_lv_nmos $gate] diodes output
+    lassign [mirror_units sg13_lv_nmos $gate] diodes column_outputs
     lappend stacks $diodes
-    lappend outputs $output
+    lappend outputs $column_outputs
 }
+lassign $outputs top_output middle_output bottom_output
+if {[llength $top_output] != 1 || [llength $middle_output] != 1} {error "the output cascodes are not single devices"}
+set bottom_output [output_order $bottom_output vss]
+set series [expr {[llength $bottom_output] > 1}]
 set stack_count [llength [lindex $stacks 0]]
 foreach column $stacks {
     if {[llength $column] != $stack_count} {error "the cascode mirror's columns hold unequal units"}
@@ -219,9 +245,25 @@ foreach side {0 1} {
     }
     set edge($side) [list dummy $names]
 }
+set output_rows {}
+set cascodes_placed 0
+foreach unit $bottom_output {
+    set on_cascodes [expr {[lindex [dict get $devices $unit nets] 2] ne "vss"}]
+    if {!$cascodes_placed && ($on_cascodes || !$series)} {
+        lappend output_rows [list output [list {*}$top_output {*}$middle_output $unit]]
+        set cascodes_placed 1
+        continue
+    }
+    set names {}
+    foreach part {T C} column [lrange $stacks 0 1] {
+        lappend names D$part$unit
+        dummy D$part$unit [lindex $column 0]
+    }
+    lappend output_rows [list unit [list {*}$names $unit]]
+}
 lappend rows $edge(0)
 for {set i 0} {$i < $stack_count} {incr i} {
-    if {$i == $stack_count / 2} {lappend rows [list output $outputs]}
+    if {$i == $stack_count / 2} {lappend rows {*}$output_rows}
     set names {}
     foreach column $stacks {lappend names [lindex $column $i]}
     lappend rows [list diode $names]
@@ -230,6 +272,9 @@ lappend rows $edge(1)
 
 set block_left [expr {$spine(ct) + 1.2}]
 set stack_y 2.0
+set series_ends {}
+set upper_ends {}
+set dummy_vss {}
 foreach row $rows {
     lassign $row role names
     set x $block_left
@@ -238,19 +283,29 @@ foreach row $rows {
         set x [expr {$term($name.right) + 0.45}]
     }
     lassign $names upper middle lower
+    set vss_x [expr {$term($lower.right) + 0.35}]
     link $upper.S $middle.D
-    link $middle.S $lower.D
+    if {$role eq "unit"} {
+        foreach name [list $upper $middle] {tie $name D; tie $name S}
+        lappend dummy_vss $term($middle.S)
+        if {[lindex [dict get $devices $lower nets] 2] eq "vss"} {link $middle.S $lower.D}
+    } else {
+        link $middle.S $lower.D
+    }
     if {$role eq "diode"} {
         foreach name $names {tie $name D}
     } elseif {$role eq "dummy"} {
         foreach name $names {tie $name D; tie $name S}
     }
-    if {$role ne "dummy"} {
+    if {$role in {output diode}} {
         foreach name $names n {ncas2 ncas n2} {
             gate_stack $name
             set spine($n) [lindex $term($name.G) 0]
             lappend spine_ends($n) [lindex $term($name.G) 1]
         }
+    } elseif {$role eq "unit"} {
+        gate_stack $lower
+        lappend spine_ends(n2) [lindex $term($lower.G) 1]
     }
     if {$role eq "output"} {
         lassign $term($upper.D) cx cy
@@ -259,13 +314,45 @@ foreach row $rows {
         stack $spine(ct) $cy metal1 metal4
         lappend spine_ends(ct) $cy
     }
-    set vss_x [expr {$term($lower.right) + 0.35}]
-    lassign $term($lower.S) sx sy
-    paint_rect metal1 [expr {$sx - 0.13}] [expr {$sy - 0.08}] $vss_x [expr {$sy + 0.08}]
-    landing $vss_x $sy
-    via_at via1 $vss_x $sy
+
+    # The series units' far ends meet on Metal2; every other bottom device ends on vss.
+    if {$series && $role in {output unit}} {
+        lappend series_ends $term($lower.S)
+        if {[lindex [dict get $devices $lower nets] 2] ne "vss"} {lappend upper_ends $term($lower.D)}
+    } else {
+        lassign $term($lower.S) sx sy
+        paint_rect metal1 [expr {$sx - 0.13}] [expr {$sy - 0.08}] $vss_x [expr {$sy + 0.08}]
+        landing $vss_x $sy
+        via_at via1 $vss_x $sy
+    }
     set block_top [expr {$stack_y + 0.8}]
     set stack_y [expr {$stack_y + 2.2}]
+}
+
+# Series units: the middle node joins the right ends, the upper pair's drains the left ends.
+# Each Metal2 strip sits 0.02 um outward of its contacts, clear of the gate straps' Metal2.
+foreach ends [list $series_ends $upper_ends] offset {0.02 -0.02} {
+    if {[llength $ends] == 0} continue
+    set ys {}
+    foreach end $ends {
+        lassign $end ex ey
+        set ex [expr {$ex + $offset}]
+        via_at via1 $ex $ey
+        lappend ys $ey
+    }
+    set ys [lsort -real $ys]
+    paint_rect metal2 [expr {$ex - 0.1}] [expr {[lindex $ys 0] - 0.15}] [expr {$ex + 0.1}] [expr {[lindex $ys end] + 0.15}]
+}
+
+# Dummy cascodes beside the series units reach the vss strip on Metal3, over the Metal2 ends.
+# Their landing takes in the end of the cascode's own gate strap, which is on vss too.
+foreach end $dummy_vss {
+    lassign $end dx dy
+    landing $dx $dy
+    stack $dx $dy metal1 metal3
+    paint_rect metal2 [expr {$dx - 0.4}] [expr {$dy - 0.2}] [expr {$dx + 0.2}] [expr {$dy + 0.45}]
+    paint_rect metal3 [expr {$dx - 0.2}] [expr {$dy - 0.1}] [expr {$vss_x + 0.15}] [expr {$dy + 0.1}]
+    via_at via2 $vss_x $dy
 }
 
 # taps above the block and its sources onto both vss rails
@@ -309,23 +396,26 @@ foreach i [list 0 1 0 [expr {$strip_count + 1}] [expr {$strip_count + 1}]] end {
 }
 
 # PMOS RATIO MIRROR
-# One row of units on vth, the output unit in the middle and a dummy unit at each end,
-# because the ratio of diode units to the output unit sets k and so the time-out.
+# One row of units on vth, the output units in the middle and a dummy unit at each end,
+# because the ratio of diode units to the output sets k and so the time-out.
 lassign [mirror_units sg13_lv_pmos p1] diodes output
+set output [output_order $output vth]
 dummy DPL [lindex $diodes 0]
 dummy DPR [lindex $diodes 0]
 set half [expr {[llength $diodes] / 2}]
 set row3 [list {DPL vdd vdd vdd}]
-foreach name [concat [lrange $diodes 0 $half-1] [list $output] [lrange $diodes $half end]] {
+foreach name [concat [lrange $diodes 0 $half-1] $output [lrange $diodes $half end]] {
     lappend row3 [list $name {*}[nets_of $name]]
 }
 lappend row3 {DPR vdd vdd vdd}
 
-# The gate net p1 takes the top track, one slot clear of the rest, so that no spine from
-# below meets a gate drop coming down from the row.
+# The gate net p1 takes the top track, over the series node of the output units, which has no
+# spine, so that no spine from below meets a gate drop coming down from the row.
+set middle {}
+if {[llength $output] > 1} {set middle [lindex [dict get $devices [lindex $output 0] nets] 0]}
 set tiers 3
 set rail(3) [expr {$rt_top + 0.2}]
-set y [channel_over $rail(3) {vth ncas2 nbias {} p1}]
+set y [channel_over $rail(3) [list vth ncas2 nbias $middle p1]]
 row sg13_lv_pmos [expr {$x0 - 0.31}] $y -0.17 $row3
 connect 3 vdd [expr {$rail(3) + 0.25}] $row3
 set row3_top [row_top $row3]

@@ -197,151 +197,171 @@ C {lab_pin.sym} 180 -1060 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 180 -1090 0 1 {name=l92 lab=vss}
 T {nbias unit} 190 -1045 0 0 0.15 0.15 {}
 T {I_R: two nbias units, about 240 nA with the drain at 0.6 V} 340 -1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -920 0 0 {name=M3 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -920 0 0 {name=M3 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -920 0 0 {name=l93 lab=p1}
 C {lab_pin.sym} 20 -950 0 1 {name=l94 lab=vth}
 C {lab_pin.sym} 20 -890 0 1 {name=l95 lab=p1}
 C {lab_pin.sym} 20 -920 0 1 {name=l96 lab=vdd}
 T {ratio unit} 30 -875 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -920 0 0 {name=M4 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -920 0 0 {name=M4 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 140 -920 0 0 {name=l97 lab=p1}
 C {lab_pin.sym} 180 -950 0 1 {name=l98 lab=vth}
 C {lab_pin.sym} 180 -890 0 1 {name=l99 lab=p1}
 C {lab_pin.sym} 180 -920 0 1 {name=l100 lab=vdd}
 T {ratio unit} 190 -875 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -920 0 0 {name=M5 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -920 0 0 {name=M5 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 -920 0 0 {name=l101 lab=p1}
 C {lab_pin.sym} 340 -950 0 1 {name=l102 lab=vth}
 C {lab_pin.sym} 340 -890 0 1 {name=l103 lab=p1}
 C {lab_pin.sym} 340 -920 0 1 {name=l104 lab=vdd}
 T {ratio unit} 350 -875 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 -920 0 0 {name=M6 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -920 0 0 {name=M6 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 -920 0 0 {name=l105 lab=p1}
 C {lab_pin.sym} 500 -950 0 1 {name=l106 lab=vth}
 C {lab_pin.sym} 500 -890 0 1 {name=l107 lab=p1}
 C {lab_pin.sym} 500 -920 0 1 {name=l108 lab=vdd}
 T {ratio unit} 510 -875 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -920 0 0 {name=M7 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -920 0 0 {name=M7 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -920 0 0 {name=l109 lab=p1}
 C {lab_pin.sym} 660 -950 0 1 {name=l110 lab=vth}
 C {lab_pin.sym} 660 -890 0 1 {name=l111 lab=p1}
 C {lab_pin.sym} 660 -920 0 1 {name=l112 lab=vdd}
 T {ratio unit} 670 -875 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -920 0 0 {name=M8 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -920 0 0 {name=M8 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -920 0 0 {name=l113 lab=p1}
 C {lab_pin.sym} 820 -950 0 1 {name=l114 lab=vth}
 C {lab_pin.sym} 820 -890 0 1 {name=l115 lab=p1}
 C {lab_pin.sym} 820 -920 0 1 {name=l116 lab=vdd}
 T {ratio unit} 830 -875 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -920 0 0 {name=M9 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -920 0 0 {name=M9 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -920 0 0 {name=l117 lab=p1}
 C {lab_pin.sym} 980 -950 0 1 {name=l118 lab=vth}
 C {lab_pin.sym} 980 -890 0 1 {name=l119 lab=p1}
 C {lab_pin.sym} 980 -920 0 1 {name=l120 lab=vdd}
 T {ratio unit} 990 -875 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -920 0 0 {name=M10 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -920 0 0 {name=M10 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 -920 0 0 {name=l121 lab=p1}
 C {lab_pin.sym} 1140 -950 0 1 {name=l122 lab=vth}
 C {lab_pin.sym} 1140 -890 0 1 {name=l123 lab=p1}
 C {lab_pin.sym} 1140 -920 0 1 {name=l124 lab=vdd}
 T {ratio unit} 1150 -875 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -920 0 0 {name=M11 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -920 0 0 {name=M11 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 -920 0 0 {name=l125 lab=p1}
 C {lab_pin.sym} 1300 -950 0 1 {name=l126 lab=vth}
 C {lab_pin.sym} 1300 -890 0 1 {name=l127 lab=p1}
 C {lab_pin.sym} 1300 -920 0 1 {name=l128 lab=vdd}
 T {ratio unit} 1310 -875 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -920 0 0 {name=M12 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -920 0 0 {name=M12 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -920 0 0 {name=l129 lab=p1}
 C {lab_pin.sym} 1460 -950 0 1 {name=l130 lab=vth}
 C {lab_pin.sym} 1460 -890 0 1 {name=l131 lab=p1}
 C {lab_pin.sym} 1460 -920 0 1 {name=l132 lab=vdd}
 T {ratio unit} 1470 -875 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -920 0 0 {name=M13 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -920 0 0 {name=M13 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -920 0 0 {name=l133 lab=p1}
 C {lab_pin.sym} 1620 -950 0 1 {name=l134 lab=vth}
 C {lab_pin.sym} 1620 -890 0 1 {name=l135 lab=p1}
 C {lab_pin.sym} 1620 -920 0 1 {name=l136 lab=vdd}
 T {ratio unit} 1630 -875 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -920 0 0 {name=M14 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -920 0 0 {name=M14 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1740 -920 0 0 {name=l137 lab=p1}
 C {lab_pin.sym} 1780 -950 0 1 {name=l138 lab=vth}
 C {lab_pin.sym} 1780 -890 0 1 {name=l139 lab=p1}
 C {lab_pin.sym} 1780 -920 0 1 {name=l140 lab=vdd}
 T {ratio unit} 1790 -875 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -790 0 0 {name=M15 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -790 0 0 {name=M15 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -790 0 0 {name=l141 lab=p1}
 C {lab_pin.sym} 20 -820 0 1 {name=l142 lab=vth}
 C {lab_pin.sym} 20 -760 0 1 {name=l143 lab=p1}
 C {lab_pin.sym} 20 -790 0 1 {name=l144 lab=vdd}
 T {ratio unit} 30 -745 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -790 0 0 {name=M16 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -790 0 0 {name=M16 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 140 -790 0 0 {name=l145 lab=p1}
 C {lab_pin.sym} 180 -820 0 1 {name=l146 lab=vth}
 C {lab_pin.sym} 180 -760 0 1 {name=l147 lab=p1}
 C {lab_pin.sym} 180 -790 0 1 {name=l148 lab=vdd}
 T {ratio unit} 190 -745 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -790 0 0 {name=M17 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -790 0 0 {name=M17 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 -790 0 0 {name=l149 lab=p1}
 C {lab_pin.sym} 340 -820 0 1 {name=l150 lab=vth}
 C {lab_pin.sym} 340 -760 0 1 {name=l151 lab=p1}
 C {lab_pin.sym} 340 -790 0 1 {name=l152 lab=vdd}
 T {ratio unit} 350 -745 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 -790 0 0 {name=M18 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -790 0 0 {name=M18 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 -790 0 0 {name=l153 lab=p1}
 C {lab_pin.sym} 500 -820 0 1 {name=l154 lab=vth}
 C {lab_pin.sym} 500 -760 0 1 {name=l155 lab=p1}
 C {lab_pin.sym} 500 -790 0 1 {name=l156 lab=vdd}
 T {ratio unit} 510 -745 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -790 0 0 {name=M19 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -790 0 0 {name=M19 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -790 0 0 {name=l157 lab=p1}
 C {lab_pin.sym} 660 -820 0 1 {name=l158 lab=vth}
 C {lab_pin.sym} 660 -760 0 1 {name=l159 lab=p1}
 C {lab_pin.sym} 660 -790 0 1 {name=l160 lab=vdd}
 T {ratio unit} 670 -745 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -790 0 0 {name=M20 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -790 0 0 {name=M20 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -790 0 0 {name=l161 lab=p1}
 C {lab_pin.sym} 820 -820 0 1 {name=l162 lab=vth}
 C {lab_pin.sym} 820 -760 0 1 {name=l163 lab=p1}
 C {lab_pin.sym} 820 -790 0 1 {name=l164 lab=vdd}
 T {ratio unit} 830 -745 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -790 0 0 {name=M21 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -790 0 0 {name=M21 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -790 0 0 {name=l165 lab=p1}
 C {lab_pin.sym} 980 -820 0 1 {name=l166 lab=vth}
 C {lab_pin.sym} 980 -760 0 1 {name=l167 lab=p1}
 C {lab_pin.sym} 980 -790 0 1 {name=l168 lab=vdd}
 T {ratio unit} 990 -745 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -790 0 0 {name=M22 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -790 0 0 {name=M22 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 -790 0 0 {name=l169 lab=p1}
 C {lab_pin.sym} 1140 -820 0 1 {name=l170 lab=vth}
 C {lab_pin.sym} 1140 -760 0 1 {name=l171 lab=p1}
 C {lab_pin.sym} 1140 -790 0 1 {name=l172 lab=vdd}
 T {ratio unit} 1150 -745 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -790 0 0 {name=M23 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -790 0 0 {name=M23 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 -790 0 0 {name=l173 lab=p1}
 C {lab_pin.sym} 1300 -820 0 1 {name=l174 lab=vth}
 C {lab_pin.sym} 1300 -760 0 1 {name=l175 lab=p1}
 C {lab_pin.sym} 1300 -790 0 1 {name=l176 lab=vdd}
 T {ratio unit} 1310 -745 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -790 0 0 {name=M24 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -790 0 0 {name=M24 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -790 0 0 {name=l177 lab=p1}
 C {lab_pin.sym} 1460 -820 0 1 {name=l178 lab=vth}
 C {lab_pin.sym} 1460 -760 0 1 {name=l179 lab=p1}
 C {lab_pin.sym} 1460 -790 0 1 {name=l180 lab=vdd}
 T {ratio unit} 1470 -745 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -790 0 0 {name=M25 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -790 0 0 {name=M25 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -790 0 0 {name=l181 lab=p1}
 C {lab_pin.sym} 1620 -820 0 1 {name=l182 lab=vth}
 C {lab_pin.sym} 1620 -760 0 1 {name=l183 lab=p1}
 C {lab_pin.sym} 1620 -790 0 1 {name=l184 lab=vdd}
 T {ratio unit} 1630 -745 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -790 0 0 {name=M26 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 -790 0 0 {name=l185 lab=p1}
-C {lab_pin.sym} 1940 -820 0 1 {name=l186 lab=vth}
-C {lab_pin.sym} 1940 -760 0 1 {name=l187 lab=ncas2}
-C {lab_pin.sym} 1940 -790 0 1 {name=l188 lab=vdd}
-T {I_R/23 out} 1950 -745 0 0 0.15 0.15 {}
-T {stage 1: 23 diode units to one, 2u/8u for 0.55 mV sigma(Vt)} 2140 -940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -790 0 0 {name=M26A l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 -790 0 0 {name=l439 lab=p1}
+C {lab_pin.sym} 1940 -820 0 1 {name=l440 lab=pm}
+C {lab_pin.sym} 1940 -760 0 1 {name=l441 lab=ncas2}
+C {lab_pin.sym} 1940 -790 0 1 {name=l442 lab=vdd}
+T {out, upper} 1930 -745 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -790 0 0 {name=M26B l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 -790 0 0 {name=l443 lab=p1}
+C {lab_pin.sym} 2100 -820 0 1 {name=l444 lab=pm}
+C {lab_pin.sym} 2100 -760 0 1 {name=l445 lab=ncas2}
+C {lab_pin.sym} 2100 -790 0 1 {name=l446 lab=vdd}
+T {out, upper} 2090 -745 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -790 0 0 {name=M26C l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -790 0 0 {name=l447 lab=p1}
+C {lab_pin.sym} 2260 -820 0 1 {name=l448 lab=vth}
+C {lab_pin.sym} 2260 -760 0 1 {name=l449 lab=pm}
+C {lab_pin.sym} 2260 -790 0 1 {name=l450 lab=vdd}
+T {out, lower} 2250 -745 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -790 0 0 {name=M26D l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 -790 0 0 {name=l451 lab=p1}
+C {lab_pin.sym} 2420 -820 0 1 {name=l452 lab=vth}
+C {lab_pin.sym} 2420 -760 0 1 {name=l453 lab=pm}
+C {lab_pin.sym} 2420 -790 0 1 {name=l454 lab=vdd}
+T {out, lower} 2410 -745 0 0 0.15 0.15 {}
+T {stage 1: 23 diode units to one, I_R/23 out, 8u/8u for 0.28 mV sigma(Vt)} 2140 -980 0 0 0.15 0.15 {}
+T {the output is four units, two in series twice: one unit's W/L, half its offset} 2140 -960 0 0 0.15 0.15 {}
+T {units grow in W only, each keeping its 8 um length in the row; p1 carries 27 gates, 1730 um2} 2140 -940 0 0 0.15 0.15 {}
 T {sources on vth, so I_R/23 also passes R_t} 2140 -920 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -660 0 0 {name=M27 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -660 0 0 {name=l189 lab=ncas2}
@@ -535,21 +555,45 @@ C {lab_pin.sym} 1620 -560 0 1 {name=l314 lab=nb}
 C {lab_pin.sym} 1620 -500 0 1 {name=l315 lab=na}
 C {lab_pin.sym} 1620 -530 0 1 {name=l316 lab=vss}
 T {output cascode} 1630 -485 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -400 0 0 {name=M59 l=64u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -400 0 0 {name=l317 lab=n2}
-C {lab_pin.sym} 1620 -430 0 1 {name=l318 lab=na}
-C {lab_pin.sym} 1620 -370 0 1 {name=l319 lab=vss}
-C {lab_pin.sym} 1620 -400 0 1 {name=l320 lab=vss}
-T {I_dis = I_R/240} 1630 -355 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -400 0 0 {name=M59A l=64u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -400 0 0 {name=l455 lab=n2}
+C {lab_pin.sym} 1620 -430 0 1 {name=l456 lab=na}
+C {lab_pin.sym} 1620 -370 0 1 {name=l457 lab=nm}
+C {lab_pin.sym} 1620 -400 0 1 {name=l458 lab=vss}
+T {out, upper} 1610 -355 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -400 0 0 {name=M59B l=64u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 -400 0 0 {name=l459 lab=n2}
+C {lab_pin.sym} 1780 -430 0 1 {name=l460 lab=na}
+C {lab_pin.sym} 1780 -370 0 1 {name=l461 lab=nm}
+C {lab_pin.sym} 1780 -400 0 1 {name=l462 lab=vss}
+T {out, upper} 1770 -355 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -400 0 0 {name=M59C l=64u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 -400 0 0 {name=l463 lab=n2}
+C {lab_pin.sym} 1940 -430 0 1 {name=l464 lab=nm}
+C {lab_pin.sym} 1940 -370 0 1 {name=l465 lab=vss}
+C {lab_pin.sym} 1940 -400 0 1 {name=l466 lab=vss}
+T {out, lower} 1930 -355 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -400 0 0 {name=M59D l=64u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2060 -400 0 0 {name=l467 lab=n2}
+C {lab_pin.sym} 2100 -430 0 1 {name=l468 lab=nm}
+C {lab_pin.sym} 2100 -370 0 1 {name=l469 lab=vss}
+C {lab_pin.sym} 2100 -400 0 1 {name=l470 lab=vss}
+T {out, lower} 2090 -355 0 0 0.15 0.15 {}
+T {I_dis = I_R/240} 1630 -330 0 0 0.15 0.15 {}
 T {stage 2: 10 to one, about 1 nA out} 1900 -680 0 0 0.15 0.15 {}
 T {lower 1u/64u: 64 um2 for 0.5 mV sigma(Vt)} 1900 -660 0 0 0.15 0.15 {}
+T {out of four units, two in series twice, for 0.25 mV: n2 carries 14 gates, 27 % over 11} 2140 -600 0 0 0.15 0.15 {}
+T {n2's gates recharge from vss on I_R/23 after standby, so the diode side keeps its size} 2140 -580 0 0 0.15 0.15 {}
+T {the readout waits 1920 clocks (96 us) for them: at ss_cold n2 is then within 1 mV} 2140 -560 0 0 0.15 0.15 {}
+T {no 2u/128u device: at n2's V_GS it draws 1.9 times a 1u/64u unit's current at ss_cold (narrow-width shift)} 2140 -540 0 0 0.15 0.15 {}
 T {cascodes 0.15u/40u: at 1 nA the diodes sit near 2 Ut at ff 70 C} 1900 -640 0 0 0.15 0.15 {}
 T {the second level matches the first one's V_DS, so na follows n2} 1900 -620 0 0 0.15 0.15 {}
 T {PRECHARGE} -20 -230 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -130 0 0 {name=C1 model=cap_cmim w=51.1e-6 l=51.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -130 0 0 {name=C1 model=cap_cmim w=50.3e-6 l=50.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -160 0 1 {name=l321 lab=ct}
 C {lab_pin.sym} 0 -100 0 1 {name=l322 lab=vdd}
-T {C_t: 51.1 um square, 3.9 pF, returned to vdd like V_th} 30 -140 0 0 0.2 0.2 {}
+T {C_t: 50.3 um square, 3.8 pF, returned to vdd like V_th} 30 -140 0 0 0.2 0.2 {}
+T {sets T to 0.96 ms at tt on the drawn timer, between 0.78 at ff_hot and 1.16 at ss_cold} 30 -115 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -130 0 0 {name=M60 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -130 0 0 {name=l323 lab=tstartb}
 C {lab_pin.sym} 520 -160 0 1 {name=l324 lab=vdd}
@@ -571,36 +615,37 @@ C {lab_pin.sym} 1120 0 0 1 {name=l334 lab=vdd}
 T {K: holds mid at vth while off} 1180 -10 0 0 0.15 0.15 {}
 T {its gate follows tstartb, so it closes only after S1 and S2 open} 1180 10 0 0 0.15 0.15 {}
 T {COMPARATOR} -20 170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 270 0 0 {name=M63 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 270 0 0 {name=M63 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 270 0 0 {name=l335 lab=ld}
 C {lab_pin.sym} 20 240 0 1 {name=l336 lab=vdd}
 C {lab_pin.sym} 20 300 0 1 {name=l337 lab=ld}
 C {lab_pin.sym} 20 270 0 1 {name=l338 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 270 0 0 {name=M64 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 270 0 0 {name=M64 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 270 0 0 {name=l339 lab=ld}
 C {lab_pin.sym} 320 240 0 1 {name=l340 lab=vdd}
 C {lab_pin.sym} 320 300 0 1 {name=l341 lab=oa}
 C {lab_pin.sym} 320 270 0 1 {name=l342 lab=vdd}
-T {loads 4u/4u: low V_SG keeps the pair saturated at vdd - 0.25 V} 60 215 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M65 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {loads 8u/4u: 32 um2 for 0.39 mV sigma(Vt), and low V_SG} 60 215 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M65 l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l343 lab=ct}
 C {lab_pin.sym} 20 370 0 1 {name=l344 lab=ld}
 C {lab_pin.sym} 20 430 0 1 {name=l345 lab=tail}
 C {lab_pin.sym} 20 400 0 1 {name=l346 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M66 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M66 l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 400 0 0 {name=l347 lab=vth}
 C {lab_pin.sym} 320 370 0 1 {name=l348 lab=oa}
 C {lab_pin.sym} 320 430 0 1 {name=l349 lab=tail}
 C {lab_pin.sym} 320 400 0 1 {name=l350 lab=vss}
-T {pair 2u/2u: sigma(Vos) 2 mV} 360 390 0 0 0.15 0.15 {}
-T {1 pA gate current at 70 C} 360 410 0 0 0.15 0.15 {}
+T {pair 3u/6u: 18 um2, sigma(Vos) 1.3 mV, 0.6 % of V_th at ss_cold} 360 390 0 0 0.15 0.15 {}
+T {W/L 1/2 keeps V_GS high: with the loads' low V_SG, ld sits 0.13 V over tail at ss_cold} 360 410 0 0 0.15 0.15 {}
+T {8 pA mean gate current on ct at ff_hot, 0.6 % of I_dis} 360 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 530 0 0 {name=M67 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 130 530 0 0 {name=l351 lab=nbias}
 C {lab_pin.sym} 170 500 0 1 {name=l352 lab=tail}
 C {lab_pin.sym} 170 560 0 1 {name=l353 lab=vss}
 C {lab_pin.sym} 170 530 0 1 {name=l354 lab=vss}
 T {tail: nbias unit, 100 nA} 210 520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 270 0 0 {name=M68 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 270 0 0 {name=M68 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 270 0 0 {name=l355 lab=oa}
 C {lab_pin.sym} 820 240 0 1 {name=l356 lab=vdd}
 C {lab_pin.sym} 820 300 0 1 {name=l357 lab=s2}
