@@ -4,7 +4,10 @@
 module readout #(
     parameter int PIXELS = 8,
     parameter int RESET_CLOCKS = 32,
-    parameter int WAKE_CLOCKS = 640
+    // 96 us at 20 MHz. After a long standby the timer's stage-2 gates recharge from vss on about
+    // 8 nA at ss_cold: with this wait the first time-out comes within 0.03 % of a settled one,
+    // where 640 clocks left it 3 % long.
+    parameter int WAKE_CLOCKS = 1920
 ) (
     input  logic                        clk,
     input  logic                        rst_n,

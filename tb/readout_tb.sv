@@ -646,19 +646,37 @@ module readout_tb;
         end
     endtask
 
+    // PULSE LENGTHS
+    // Every length up to EDGE_CLOCKS and from EDGE_CLOCKS before the end of the wait to past the
+    // global reset, and every STRIDE_CLOCKS between. A sweep of every length costs the square of
+    // the wait, which at 1920 clocks runs past the watchdog, and the middle of the wait only
+    // counts down.
+    localparam int EDGE_CLOCKS = 96;
+    localparam int STRIDE_CLOCKS = 37;
+
+    function automatic int next_length(input int length);
+        int late;
+
+        late = wake_clocks - EDGE_CLOCKS;
+        if (length < EDGE_CLOCKS || length >= late) return length + 1;
+        return length + STRIDE_CLOCKS < late ? length + STRIDE_CLOCKS : late;
+    endfunction
+
     // STANDBY: EN HIGH FOR EVERY LENGTH
     // From standby, en is high for 1 clock up to past the wait and the global reset, so it falls
-    // in every clock of the wait, of the window after it and of the first frame. Some trials run
-    // under hold.
+    // in every clock of the start and end of the wait, of the window after it and of the first
+    // frame, and in the middle of the wait at the stride. Some trials run under hold.
     task automatic case_wake_pulses();
-        int longest;
+        int longest, trials;
 
         longest = wake_clocks + WINDOW + 16;
+        trials  = 0;
         off_edge();
         en = 1'b0;
         wait_standby("wake pulses");
 
-        for (int length = 1; length <= longest; length++) begin
+        for (int length = 1; length <= longest; length = next_length(length)) begin
+            trials++;
             light(30, 300);
             set_timer(draw(20, 200));
             set_pins(random_mode() | (draw(0, 7) == 0 ? 7'h40 : 7'h00));
@@ -671,21 +689,23 @@ module readout_tb;
         hold = 1'b0;
         en   = 1'b1;
         wait_frame_start(wake_clocks + WINDOW + 12, "wake pulses");
-        $display("standby: en high for 1 to %0d clocks done", longest);
+        $display("standby: en high for 1 to %0d clocks done, %0d lengths", longest, trials);
     endtask
 
     // STANDBY: EN LOW FOR EVERY LENGTH
-    // From a running frame, en falls for 1 clock up to past the wait, with the mode pins changed
-    // in standby. In timed frames a time-out edge comes within three clocks of the fall. No event
-    // may come in the first 10 clocks of the frame after wake-up, because no lit pixel or timer
-    // can fire that early.
+    // From a running frame, en falls for 1 clock up to past the wait, at the lengths above, with
+    // the mode pins changed in standby. In timed frames a time-out edge comes within three clocks
+    // of the fall. No event may come in the first 10 clocks of the frame after wake-up, because
+    // no lit pixel or timer can fire that early.
     task automatic case_sleep_pulses();
-        int         longest, delay;
+        int         longest, delay, trials;
         logic [6:0] next_mode;
         logic       found;
 
         longest = wake_clocks + WINDOW + 16;
-        for (int length = 1; length <= longest; length++) begin
+        trials  = 0;
+        for (int length = 1; length <= longest; length = next_length(length)) begin
+            trials++;
             light(30, 300);
             set_timer(draw(20, 120));
             repeat (draw(0, 40)) @(posedge clk);
@@ -705,7 +725,7 @@ module readout_tb;
                                    length, c));
             end
         end
-        $display("standby: en low for 1 to %0d clocks done", longest);
+        $display("standby: en low for 1 to %0d clocks done, %0d lengths", longest, trials);
     endtask
 
     // STANDBY: EN FALLING ON EVERY CLOCK OF THE GLOBAL RESET
