@@ -12,37 +12,37 @@ Vtimer vdd vdd_timer 0
 Xref vdd 0 nbias pbias ibias vdd reference
 Vibias vdd ibias 0
 
-* NBIAS LOADS OF THE LINE
-XMload1 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload2 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload3 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload4 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload5 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload6 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload7 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload8 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload9 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload10 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload11 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload12 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload13 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload14 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload15 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload16 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload17 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload18 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload19 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload20 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload21 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload22 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload23 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMload24 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-Xw nbias 0 cparasitic C=50f
+* BIAS LOADS OF THE LINE
+* Every gate that a pixel hangs on nbias and pbias, as in xschem/pixel.sch, eight times.
+.subckt pixel_bias_gates vdd nbias pbias
+XMT vdd nbias 0 0 sg13_lv_nmos w=3u l=4.1u ng=1 m=1
+XM6A vdd nbias sink1 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1
+XM6B sink1 nbias sink2 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1
+XM6C sink2 nbias sink3 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1
+XM6D sink3 nbias 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1
+XMA1 vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
+XMD1 0 pbias vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1
+.ends
+Xpixel0 vdd nbias pbias pixel_bias_gates
+Xpixel1 vdd nbias pbias pixel_bias_gates
+Xpixel2 vdd nbias pbias pixel_bias_gates
+Xpixel3 vdd nbias pbias pixel_bias_gates
+Xpixel4 vdd nbias pbias pixel_bias_gates
+Xpixel5 vdd nbias pbias pixel_bias_gates
+Xpixel6 vdd nbias pbias pixel_bias_gates
+Xpixel7 vdd nbias pbias pixel_bias_gates
+Xwire_nbias nbias 0 cparasitic C=50f
+Xwire_pbias pbias 0 cparasitic C=50f
 
 * READOUT STAND-IN
-* tstart is held through the operating point and released at 20 us. Each rising
-* tmo restarts the timer with a 1.6 us tstart pulse after two clocks of sync.
-Vrelease release 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
+* tstart is held through the operating point and released after the readout's wake-up wait,
+* 1952 clocks of 50 ns (WAKE_CLOCKS 1920 and RESET_CLOCKS 32 in rtl/readout.sv), as after
+* power-on. ngspice finds no operating point of the reference and the timer together, and its
+* transient fallback leaves stage 2 near vss: released at 20 us, the first period ran 3 % long
+* at ss_cold. Each rising tmo restarts the timer with a 1.6 us tstart pulse after two clocks of
+* sync.
+.param wait = {1952 * 50n}
+Vrelease release 0 pwl(0 {vdd} {wait} {vdd} {wait + 1n} 0)
 Rrelease release hold 1k
 Atrigger tmo_sync control clear restart restart_pulse
 .model restart_pulse oneshot(cntl_array=[0 1] pw_array=[1.6u 1.6u] clk_trig={vdd/2}
