@@ -11,7 +11,7 @@ PYTHON ?= python3
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
 JOBS ?= 8
 
-.PHONY: all deps netlist rtl layout pictures test logic line signoff crossings array-known linearity-array standby-bound schematic flow flow-picture clean
+.PHONY: all deps netlist rtl layout pictures test logic logic-full line signoff crossings array-known linearity-array standby-bound schematic flow flow-picture clean
 
 all: deps netlist rtl layout
 
@@ -104,6 +104,15 @@ logic:
 	@status=0; vvp -n $(LOGIC)/readout_reset_tb.vvp >$(LOGIC)/readout_reset_tb.log 2>&1 || status=$$?; \
 		cat $(LOGIC)/readout_reset_tb.log; \
 		test $$status -eq 0 && grep -Eq '^reset_x = [0-9]+$$' $(LOGIC)/readout_reset_tb.log
+
+# every en pulse length through the whole wake-up wait, a record outside CI
+logic-full:
+	@rm -rf $(LOGIC)-full && mkdir -p $(LOGIC)-full
+	iverilog -g2012 -Wall -Preadout_tb.STRIDE_CLOCKS=1 -Preadout_tb.MAX_CYCLES=20000000 -o $(LOGIC)-full/readout_tb.vvp \
+		rtl/readout.sv tb/readout_model.sv tb/readout_tb.sv
+	@status=0; vvp -n $(LOGIC)-full/readout_tb.vvp >$(LOGIC)-full/readout_tb.log 2>&1 || status=$$?; \
+		cat $(LOGIC)-full/readout_tb.log; \
+		test $$status -eq 0 && grep -Eq '^failures = 0$$' $(LOGIC)-full/readout_tb.log
 
 # READOUT FLOW
 # The kit's stock OpenROAD flow takes the readout from RTL to GDS in build/flow. Its output goes

@@ -8,7 +8,7 @@ sunline tfns: whole line with the readout in co-simulation, a spot in TFnS and t
 * SCENE
 * A Gaussian spot of 1.5 pitch sigma centred at pixel 3.3 on a 1 nA floor, then the same
 * scene 400 times dimmer (every pixel at most 50 pA), changed while hold is high.
-.param tscene = 182u
+.param tscene = 246u
 Xpd0 pd0 0 photodiode iph=2.688n iph_next=6.72p tscene={tscene}
 Xpd1 pd1 0 photodiode iph=6.864n iph_next=17.16p tscene={tscene}
 Xpd2 pd2 0 photodiode iph=14.05n iph_next=35.12p tscene={tscene}
@@ -44,7 +44,7 @@ Vrst_n rst_n 0 pwl(0 0 10u 0 10.01u {vdd})
 Ven en 0 {vdd}
 Vcnt_en cnt_en 0 {vdd}
 Vtmo_en tmo_en 0 {vdd}
-Vhold hold 0 pwl(0 0 180u 0 180.01u {vdd} 190u {vdd} 190.01u 0)
+Vhold hold 0 pwl(0 0 244u 0 244.01u {vdd} 254u {vdd} 254.01u 0)
 Vn_sel1 n_sel1 0 {vdd}
 Vn_sel0 n_sel0 0 0
 Vtmo_sel1 tmo_sel1 0 0
@@ -88,13 +88,13 @@ Xout_bias_en bias_en bias_en_out vdd 0 sg13g2_buf_2
 * 1e-17 gave the same events at tt in twice the time (doc/failures.md).
 .option trtol=1
 .save v(pd3) v(req3) v(tmo) v(tstart) v(rst0)
-.tran 100n 2.86m 0 100n
+.tran 100n 2.924m 0 100n
 
 * The run stops at the global reset that follows the dark frame's time-out, which is the last
 * event the bench checks, so the line is not simulated further than needed.
 .control
 set num_threads=1
-stop when time > 250u when v(rst0) > 0.5
+stop when time > 314u when v(rst0) > 0.5
 run
 .endc
 

@@ -1,12 +1,15 @@
 // Self-checking testbench of the readout against its reference model.
 `timescale 1ns / 1ps
 
-module readout_tb;
+// STRIDE_CLOCKS = 1 takes every en pulse length (make logic-full).
+module readout_tb #(
+    parameter int STRIDE_CLOCKS = 37,
+    parameter int MAX_CYCLES = 4_000_000
+);
 
     localparam int WINDOW = 32;
     localparam real STEP_NS = 9.974;
     localparam int STEPS_PER_CLOCK = 5;
-    localparam int MAX_CYCLES = 4_000_000;
     localparam int SEGMENTS = 200;
 
     // CLOCK AND PINS
@@ -649,10 +652,9 @@ module readout_tb;
     // PULSE LENGTHS
     // Every length up to EDGE_CLOCKS and from EDGE_CLOCKS before the end of the wait to past the
     // global reset, and every STRIDE_CLOCKS between. A sweep of every length costs the square of
-    // the wait, which at 1920 clocks runs past the watchdog, and the middle of the wait only
-    // counts down.
+    // the wait, 9 million clocks at 1920, and the middle of the wait only counts down, so the
+    // whole sweep is a record outside CI.
     localparam int EDGE_CLOCKS = 96;
-    localparam int STRIDE_CLOCKS = 37;
 
     function automatic int next_length(input int length);
         int late;
