@@ -68,9 +68,11 @@ light, not to the line, so the standby current below is given in the dark. rst_n
 the readout in standby, and it stays there after rst_n is released until en is seen high.
 
 When en rises, bias_en rises three clocks after the first edge of clk that sees en high, through
-the two synchronising flops, the state register and the output register. The readout then waits 640
-clocks (32 us at 20 MHz) with every pixel and the timer still in reset, while the reference settles
-(the wake-up below), and starts with a global reset. en falling at any point of the wait or of the
+the two synchronising flops, the state register and the output register. The readout then waits
+1920 clocks (96 us at 20 MHz) with every pixel and the timer still in reset, and starts with a
+global reset. The reference settles within the first quarter of the wait (the wake-up below); the
+rest lets the timer's stage-2 mirror recharge from its standby level, so that the first time-out
+after a standby of any length stays within its limits (the first-period row below). en falling at any point of the wait or of the
 global reset returns the readout to standby at once. The shortest standby is one clock of bias_en
 low, for an en low across one rising edge of clk.
 
@@ -80,7 +82,7 @@ en         ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾�
 bias_en    ____________/‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
 rst[7:0]   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾\__________  first frame
 tstart     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾\__________
-                       |<---- wait, 640 clk ---->|<- global reset, 32 clk ->|
+                       |<--- wait, 1920 clk ---->|<- global reset, 32 clk ->|
 ```
 
 ## Readout timing
