@@ -380,3 +380,39 @@ ms. Starting the bench from the standby operating point failed at ss_cold (gmin 
 stepping, then "timestep too small"), and an `.ic` would need each corner's settled p1 level,
 which only a long run gives. The bench now reads the last 100 us of 4 ms of standby, with a 10
 us step limit, and a row judges the drift from 2 ms to 4 ms.
+
+## The first time-out after standby ran long
+
+With the timer resized for matching (stage 1 at 8/8 um, M26 and M59 as four units, the
+comparator pair at 3/6 um), the first period after a standby with the timer's stage-2 nodes
+started at vss ran 3.1 % long at ss_cold on the extracted timer with the readout's 640-clock wait
+(1.8 % on the schematic), with n2 120 mV short of its level when tstart fell: the extraction
+adds capacitance on n2, which recharges on about 8 nA. A precharge of n2 at wake would need a
+timer pin or a boost that every restart would also see, so the readout now waits 1920 clocks (96
+us) instead, and the first period comes within 0.03 % of a settled one (design-time runs at ss_cold
+outside CI). The logic bench's two en sweeps of every pulse length grow with the square of the
+wait and ran past its 4 million clock watchdog, so they now take every length near both ends of
+the wait and every 37th in the middle; `make logic-full` runs every length as a record. The
+longer wait moved tfns's scene change past its fifth frame, and the scene and hold now come 64 us
+later, so that it again checks five frames.
+
+## The time-out bench released its timer too early
+
+After the resize the time-out bench's first period read 3 % long at ss_cold. ngspice finds no
+operating point for the reference and the timer together, its fallback leaves n2 near vss, and
+the bench released tstart at 20 us, before n2 had recharged. The bench now releases tstart after
+the readout's wake-up wait, as the readout does.
+
+## Timer layout, Metal2 spacing at the new units
+
+Each long generated device of M59's four units carries a Metal2 gate strap along its length, and
+the strips that join the series units first sat 0.20 um from the strap ends (M2.b, 0.21 um); they
+moved 0.02 um out. The dummy cascodes' vss landing sat 0.13 um from their own gate strap, and now
+takes in the strap end, which is on vss too.
+
+## One first-period sample stopped at the latch
+
+One mismatch sample of the first-period bench at ss_cold stopped with "timestep too small" as the
+timer's latch set. The bench now runs with trtol = 1, as the line benches where pixels fire close
+together do. Its n2 measure, then 0.1 us before the time-out, fell outside the run in half the
+samples, because the run stops just after the time-out at a coarser step; it is read 1 us before.
