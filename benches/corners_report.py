@@ -143,7 +143,7 @@ def within(row, value):
 
 def nearest(row, corners, values):
     """The corner nearest to a bound, or beyond it, with its distance as a share of that bound."""
-    if len(set(values)) == 1:
+    if len(values) > 1 and len(set(values)) == 1:
         return "equal at every corner"
     best = None
     for corner, value in zip(corners, values):
@@ -204,19 +204,26 @@ def write(configuration, run, benches, command, root="."):
               "|---|---|" + "---|" * len(names) + "---|---|"]
     for bench in benches:
         for row in judged[bench]:
-            cells, values, netlists = [], [], []
+            cells, values, judged_names, netlists = [], [], [], []
             for corner in names:
                 found = row_values[row["name"], corner]
                 value = float(found["value"])
-                values.append(value)
                 netlists.append(found["netlist"])
+                if corner not in row.get("corners", names):
+                    cells.append(f"({number(value)})")
+                    continue
+                values.append(value)
+                judged_names.append(corner)
                 if within(row, value):
                     cells.append(number(value))
                 else:
                     cells.append(f"**{number(value)}** (missed)")
                     missed.append((row["name"], corner, value))
             lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
-                         + f" | {nearest(row, names, values)} | {', '.join(sorted(set(netlists)))} |")
+                         + f" | {nearest(row, judged_names, values)} | {', '.join(sorted(set(netlists)))} |")
+    lines.append("")
+    lines.append("A figure in parentheses is at a corner that its row does not judge: such a row names its "
+                 "own corners, each with a limit of its own.")
     lines.append("")
     if missed:
         lines.append("These rows are missed and stand in `signoff/pending`:")

@@ -113,3 +113,14 @@ def test_the_netlist_column_names_extracted_cells(tmp_path):
     (folder / "cells.spice").unlink()
     with pytest.raises(report.ReportError, match="cells.spice is missing"):
         report.netlist_of(folder)
+
+
+def test_a_row_of_named_corners_is_not_judged_elsewhere(tmp_path):
+    root = project(tmp_path,
+                   {"tt": "period_ms = 0.96\n", "ff_low": "period_ms = 0.64\n"},
+                   {"tt": 0.96, "ff_low": 0.64})
+    limits = (root / "limits.toml").read_text().replace('unit = "ms"\n', 'unit = "ms"\ncorners = ["tt"]\n')
+    (root / "limits.toml").write_text(limits)
+    text, missed = report.write("crossings.toml", "run", ["timeout"], "make crossings", root)
+    assert missed == []
+    assert "| timeout | 0.7 to 1.3 ms | 0.96 | (0.64) | tt (26.2 %) | schematic |" in text
