@@ -1,6 +1,7 @@
 """Writes doc/datasheet.md and its plots from one sign-off run of sunline."""
 
 import argparse
+import csv
 import re
 import sys
 import tomllib
@@ -219,14 +220,37 @@ def text(number):
 
 
 def characteristic(name, condition, cells, unit, limit, view):
-    """One line of the table: min, typ (tt) and max over the corners that the row has."""
+    """One line of the table: min, typ (tt, where the row has it) and max over the row's corners."""
     if isinstance(cells, dict):
-        typ = text(cells["tt"])
+        typ = text(cells["tt"]) if "tt" in cells else ""
         low = text(min(cells.values())) if len(cells) > 1 else ""
         high = text(max(cells.values())) if len(cells) > 1 else ""
     else:
         typ, low, high = text(cells), "", ""
     return f"| {name} | {condition} | {low} | {typ} | {high} | {unit} | {limit} | {view} |"
+
+
+def statistic_bounds(path, row):
+    """{"CORNER low": figure, "CORNER high": figure} of a row that gives two figures at each of its
+    corners, such as mean - 3 sigma and mean + 3 sigma, which read_values would take as one."""
+    try:
+        with open(path, newline="") as handle:
+            rows = [line for line in csv.DictReader(handle) if line.get("row") == row]
+    except OSError as error:
+        raise BudgetError(f"no values file {path}: {error.strerror}") from None
+    figures = {}
+    for line in rows:
+        corner = line["where"].split(",")[0].strip()
+        try:
+            figures.setdefault(corner, []).append(float(line["value"]))
+        except ValueError:
+            raise BudgetError(f"{path}: row {row} at {line['where']} gives no number") from None
+    if not figures or any(len(pair) != 2 for pair in figures.values()):
+        raise BudgetError(f"{path}: row {row} does not give two figures at each of its corners")
+    bounds = {}
+    for corner, pair in figures.items():
+        bounds[f"{corner} low"], bounds[f"{corner} high"] = min(pair), max(pair)
+    return bounds
 
 
 def characteristics(run):
@@ -262,6 +286,9 @@ def characteristics(run):
         characteristic("req pulse width", "20 nA", bench("pixel", "req_ns"), "ns", "at least 120 (project)",
                        "extracted unit"),
         characteristic("Time-out", "tmo_sel = 0, set to 1 ms", corners_of("timeout"), "ms", "0.7 to 1.3",
+                       "extracted timer and reference"),
+        characteristic("First time-out after standby", "any standby length, mean +- 3 sigma of 16 mismatch samples "
+                       "at ss_cold and ff_hot", statistic_bounds(path, "first_period"), "ms", "0.7 to 1.3 (project)",
                        "extracted timer and reference"),
         characteristic("Reference settling", "1 % of final after a 10 us VDD ramp", corners_of("settling"), "us",
                        "at most 20", "extracted macro"),

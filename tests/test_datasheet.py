@@ -67,3 +67,34 @@ def test_standby_limits_without_a_corner_row_fail(tmp_path):
     config.write_text('[[spec]]\nname = "standby_current_tt"\nmax = 70\n')
     with pytest.raises(BudgetError):
         datasheet.standby_limits(config)
+
+
+def test_a_row_without_tt_has_no_typical_figure():
+    line = datasheet.characteristic("x", "y", {"ss_cold low": 1.1, "ss_cold high": 1.2, "ff_hot low": 0.75,
+                                                "ff_hot high": 0.8}, "ms", "", "z")
+    assert line == "| x | y | 0.75 |  | 1.2 | ms |  | z |"
+
+
+def values_file(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    return path
+
+
+def test_statistic_bounds_keep_both_figures_at_each_corner(tmp_path):
+    path = values_file(tmp_path, ['timeout,tt,0.96,ms,x', 'first_period,"ss_cold, 3sigma of 16 samples",1.12,ms,x',
+                                  'first_period,"ss_cold, 3sigma of 16 samples",1.22,ms,x',
+                                  'first_period,"ff_hot, 3sigma of 16 samples",0.76,ms,x',
+                                  'first_period,"ff_hot, 3sigma of 16 samples",0.80,ms,x'])
+    assert datasheet.statistic_bounds(path, "first_period") == {
+        "ss_cold low": 1.12, "ss_cold high": 1.22, "ff_hot low": 0.76, "ff_hot high": 0.80}
+
+
+def test_statistic_bounds_with_one_figure_at_a_corner_fail(tmp_path):
+    path = values_file(tmp_path, ['first_period,"ss_cold, 3sigma of 16 samples",1.12,ms,x',
+                                  'first_period,"ss_cold, 3sigma of 16 samples",1.22,ms,x',
+                                  'first_period,"ff_hot, 3sigma of 16 samples",0.76,ms,x'])
+    with pytest.raises(BudgetError):
+        datasheet.statistic_bounds(path, "first_period")
+    with pytest.raises(BudgetError):
+        datasheet.statistic_bounds(path, "no_such_row")
