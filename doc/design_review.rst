@@ -94,7 +94,7 @@ The last column says what covers each case now, and what is still pending, with 
      - medium
      - Nominal 0.96 ms, C_t leakage at most 8 pA at 70 C, and a cascoded ratio mirror.
      - timeout row at every corner, and ``make crossings`` at the three crossings
-       (``doc/corners.md``, 0.78 to 1.16 ms).
+       (``doc/corners.md``, 0.774 to 1.163 ms).
    * - R10
      - hold did not stop the timer: with tmo_en and hold, time-out frames repeat every 1 ms
        during hold, and the first frame after release times out early.
@@ -236,11 +236,11 @@ with the standby mode.
      - high
      - A switch in series with the kick device that bias_en opens, and a PMOS that pulls the
        sense node to vdd while bias_en is low.
-     - Row standby_current at every corner (12.7, 1.8 and 244 nA at tt, ss_cold and ff_hot
-       against 900 nA in the CI run of 7c77d54), and the planted fault kick_switch_left_out,
-       which that row catches with 27.5 to 61.9 uA. Row wake_up after 100 us of standby and
-       after one clock of it (at most 14.8 us against 25.6 us). The logic bench's en pulses of
-       every length from 1 to 688 clocks.
+     - Rows standby_current_tt, _ss_cold and _ff_hot (12.7, 1.73 and 246 nA against 70, 6.3
+       and 1200 nA in the CI run of 0207641), and the planted fault kick_switch_left_out, which
+       row standby_current_tt catches with 42.6 uA. Row wake_up after 100 us of standby and
+       after one clock of it (at most 17.5 us against 25.6 us). The logic bench's en pulses
+       from 1 to 1968 clocks, and every length of them in ``make logic-full``.
    * - E2
      - A cap of 200 CPU-minutes is below the floor of the rows that stay (tfns, the twelve
        mismatch samples, the array bench and linearity took about 204 at their fastest), before
@@ -249,9 +249,9 @@ with the standby mode.
      - The total stays at or under the 246 CPU-minutes of the run at bad25c2 and under 45
        minutes on 8 cores, aiming at 30, with simulated time cut and never coverage.
      - CI wall and CPU time in the README: 1308 s and 147.1 CPU-minutes in the CI run of
-       6fbab55, with the macro's row added, and 1502 s and 155.7 CPU-minutes in the CI run of
-       7c77d54, with the standby mode's benches, fault and logic cases (1776 s and 189.3 in
-       the run of 8beec63 on the same netlists, every bench about 20 % slower). The line benches at
+       6fbab55, with the macro's row added, and 1550 s and 165.0 CPU-minutes in the CI run
+       of 0207641, with the standby mode's benches, faults and logic cases and the 32 runs of
+       row first_period. The line benches at
        about 1 nA run at ngspice's default charge tolerance, which gave the same figures in two
        to three times fewer steps (``doc/failures.md``); no sample, corner or simulated interval
        was cut.
@@ -261,12 +261,11 @@ with the standby mode.
      - medium
      - An NMOS from trip to vss gated by rst, and s2 pulled low and oa high while tstart is
        high; the extra load on trip is checked against the dead-time row.
-     - Row standby_levels (trip in every pixel and the timer's s2 and oa within 0.04 mV of their
-       rails at every corner in the CI run of 7c77d54, and within 0.05 mV at the crossings in
-       ``doc/corners.md``), row standby_current, and row pixel_dead_time with the trip clamp's
-       load (366, 438 and 307 ns against 500 ns, 6 to 9 ns more than in the CI run of
-       6fbab55). Every node of the macro in standby was read once outside CI
-       (``doc/verification.md``).
+     - Row standby_levels (trip in every pixel and the timer's s2 and oa within 0.033 mV of
+       their rails at every corner in the CI run of 0207641, and at most 0.04 mV at the
+       crossings in ``doc/corners.md``), the standby_current rows, and row pixel_dead_time with
+       the trip clamp's load (337, 425 and 266 ns against 500 ns). Every node of the macro in
+       standby was read once outside CI (``doc/verification.md``).
    * - E4
      - ``line`` written by its own Magic run drops rppd's EXTBlock layer from every strip, so
        the strips extract as no device and ``line`` fails LVS although the reference and the
@@ -286,3 +285,9 @@ with the standby mode.
      - row line_spread of ``signoff/drawn.toml`` at every corner; its post script refuses first
        spikes closer than 10 us (in the CI run of 6fbab55 the closest two came 13.2 to 15.8
        us apart over the corners).
+   * - E6
+     - After standby the timer's stage 2 starts at vss; after a short wait the first time-out
+       ran 3.1 % long at ss_cold.
+     - medium
+     - The readout waits 1920 clocks (96 us) before its first global reset.
+     - Row first_period (16 samples): 0.757 to 1.219 ms.

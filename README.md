@@ -6,7 +6,7 @@ probes: a global reset starts every pixel from VDD at once, the most strongly li
 first, and the readout reports the first 2^n addresses or stops at an RC time-out. Between
 frames each pixel fires at f = Iph / (C (VDD - Vref)), with Vref a bench voltage 0.4 V below VDD
 and C the whole capacitance of its pd node (about 1.1 pF). The analog line is one hard macro,
-`line` (742.6 um by 56.6 um, with its LEF), drawn and extracted, and the readout is
+`line` (758.7 um by 62.6 um, with its LEF), drawn and extracted, and the readout is
 synthesisable SystemVerilog. With the readout's en pin low the line is in standby, with its
 reference off and every pixel and the timer in reset, and draws only leakage. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
@@ -27,63 +27,69 @@ reference off and every pixel and the timer in reset, and draws only leakage. Th
  -> fixed-priority arbiter -> ev_valid, ev_addr; winner counter and time-out path
  -> global reset (rst[7:0], tstart for 32 clk); a granted pixel stays in reset until then
  -> en low: standby (bias_en low, every pixel and the timer in reset); en high: bias_en high,
-    a 640-clock wait while the reference settles, then a global reset
+    a 1920-clock wait (96 us) while the reference settles and the timer's stage 2 recharges,
+    then a global reset
 ```
 
 ## Results
 
-Every figure comes from the CI run `.ci/run` of commit 7c77d54 on a clean clone with an empty
-HOME, on 2026-12-23, which ended with SIGNOFF PASS for both configurations, nothing pending,
-and all six planted faults caught. Every transistor row simulates C-only extractions: of the
-whole macro (line), of the unit pixel (unit), or of the timer and the reference alone. The
-margin is the distance of the worst corner's figure from its limit, as a share of the limit.
+Every figure comes from the CI run `.ci/run` of commit 0207641 on a clean clone with an empty
+HOME, on 2026-12-23, which ended with SIGNOFF PASS for both configurations, nothing
+pending, and all seven planted faults caught. Every transistor row simulates C-only
+extractions: of the whole macro (line), of the unit pixel (unit), or of the timer and the
+reference alone. The margin is the distance of the worst corner's figure from its limit, as a
+share of the limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | View |
 |---|---|---|---|---|---|---|
 | function_typ, function: TFnS errors | 0 events | 0 | 0 | 0 | none | line with the readout |
-| linearity, 50 pA to 20 nA | 3 % | 1.31 | 1.36 | 1.37 | 54 % | unit |
-| pixel_sigma: rate sigma at 1 nA, mean of 12 samples | 2 % | 0.83 | | | 59 % | line |
-| leakage: dark-equivalent current at 70 C | 10 pA | 3.33 | 1.41 | 6.78 | 32 % | line |
-| power: all pixels at 1 nA | 8 uW | 5.20 | | | 35 % | line |
-| timeout: set to 1 ms | 0.7 to 1.3 ms | 0.974 | 1.175 | 0.793 | 9.6 % | timer and reference |
-| settling: 1 % after a 10 us ramp | 20 us | 12.4 | 13.3 | 11.5 | 33 % | line |
+| linearity, 50 pA to 20 nA | 3 % | 1.38 | 1.47 | 1.41 | 51 % | unit |
+| pixel_sigma: rate sigma at 1 nA, mean of 12 samples | 2 % | 0.773 | | | 61 % | line |
+| leakage: dark-equivalent current at 70 C | 10 pA | 1.64 | 0.649 | 4.06 | 59 % | line |
+| power: all pixels at 1 nA | 8 uW | 5.19 | | | 35 % | line |
+| timeout: set to 1 ms | 0.7 to 1.3 ms | 0.963 | 1.163 | 0.776 | 10.6 % | timer and reference |
+| settling: 1 % after a 10 us ramp | 20 us | 10.5 | 8.72 | 10.6 | 47 % | line |
 | startup: 1 % after a 1 ms ramp | 20 us | 0.17 | 0.25 | 0 | 99 % | line |
-| model: against transistor rates | 2 % | 0.21 | 0.16 | 0.24 | 88 % | model, unit |
-| jitter (stretch): estimate at 50 pA | 0.5 % | 0.096 | 0.089 | 0.109 | 78 % | model, unit |
-| centroid (stretch): first eight spikes | 0.25 pitch | 0.040 | 0.041 | 0.039 | 84 % | model |
+| model: against transistor rates | 2 % | 0.100 | 0.112 | 0.089 | 94 % | model, unit |
+| jitter (stretch): estimate at 50 pA | 0.5 % | 0.090 | 0.084 | 0.101 | 80 % | model, unit |
+| centroid (stretch): first eight spikes | 0.25 pitch | 0.040 | 0.040 | 0.039 | 84 % | model |
 | logic_bench, logic_reset | 0 | 0, 0 | | | none | RTL |
 | flow_violations | 0 | 0 | | | none | routed readout |
-| flow_setup, flow_hold: slow and fast corners | at least 0 ns | 39.03, 0.112 | | | | routed readout |
-| pixel_req_width (project) | at least 120 ns | 233 | 270 | 211 | 76 % | unit |
-| pixel_dead_time at 20 nA (project) | at most 500 ns | 366 | 438 | 307 | 12 % | unit |
+| flow_setup, flow_hold: slow and fast corners | at least 0 ns | 39.05, 0.107 | | | | routed readout |
+| pixel_req_width (project) | at least 120 ns | 240 | 286 | 216 | 80 % | unit |
+| pixel_dead_time at 20 nA (project) | at most 500 ns | 337 | 425 | 266 | 15 % | unit |
 | pixel_low_start (project) | 1 | 1 | 1 | 1 | none | unit |
-| model_one_shot: t_os (project) | at most 380 ns | 266 | 313 | 238 | 18 % | model, unit |
-| standby_current: en low, dark (project) | at most 900 nA | 12.7 | 1.84 | 244 | 73 % | line |
-| standby_levels: trip, s2, oa from their rails (project) | at most 50 mV | 0.003 | 0.001 | 0.038 | 99 % | line |
-| wake_up: ibias within 1 % (project) | at most 25.6 us | 14.5 | 14.8 | 13.9 | 42 % | line |
-| array_spread: eight pixels at 1 nA (drawn) | 0.3 % | 0.0069 | 0.0064 | 0.0075 | 98 % | array |
+| model_one_shot: t_os (project) | at most 380 ns | 274 | 330 | 243 | 13 % | model, unit |
+| standby_current_tt, \_ss_cold, \_ff_hot: en low, dark (project) | at most 70, 6.3 and 1200 nA | 12.7 | 1.73 | 246 | 73 % | line |
+| standby_drift: 2 ms to 4 ms of standby (project) | at most 2 % | 0.005 | 0.93 | 0.0004 | 53 % | line |
+| standby_levels: trip, s2, oa from their rails (project) | at most 50 mV | 0.003 | 0.0001 | 0.033 | 99.9 % | line |
+| wake_up: ibias within 1 % (project) | at most 25.6 us | 17.4 | 17.5 | 16.7 | 32 % | line |
+| first_period: after standby, mean +- 3 sigma of 16 samples (project) | 0.7 to 1.3 ms | | 1.125 to 1.219 | 0.757 to 0.802 | 6.2 % | timer and reference |
+| array_spread: eight pixels at 1 nA (drawn) | 0.3 % | 0.0070 | 0.0065 | 0.0076 | 97 % | array |
 | reference_settling, reference alone (drawn) | 20 us | 9.62 | 10.2 | 8.92 | 49 % | reference |
-| timer_period, timer alone (drawn) | 0.7 to 1.3 ms | 0.976 | 1.176 | 0.795 | 9.5 % | timer |
-| line_spread: charge to the first spike (drawn) | 0.3 % | 0.069 | 0.052 | 0.075 | 75 % | line |
+| timer_period, timer alone (drawn) | 0.7 to 1.3 ms | 0.963 | 1.162 | 0.777 | 10.6 % | timer |
+| line_spread: charge to the first spike (drawn) | 0.3 % | 0.052 | 0.051 | 0.0058 | 83 % | line |
 
 In the same run `pixel`, `pixel_array`, `reference`, `timer` and `line` had no DRC error in the
 kit's KLayout deck and matched their schematics in LVS, and the LEF of `line` was true of its
 layout. The specification judges the time-out, settling and start-up rows on the schematic;
 here they run on extracted cells, the settling and start-up rows inside the macro. The logic and
 flow rows have no process corner, and the model rows use the parameters of the extracted unit at
-each corner. The standby limit is the bound of every transistor of the line off with the whole
-supply across it at ff_hot, 877 nA (`doc/standby_bound.md`), and the wake-up limit leaves 128 of
-the readout's 640 clocks of wait as margin. How each row is simulated, the planted faults and the
-records outside CI are in [doc/verification.md](doc/verification.md); the datasheet gives the
-pins, modes, timing and curves, and the error budget ([doc/error_budget.md](doc/error_budget.md))
-shares the linearity error and the rate sigma among the pixel's error terms.
+each corner. Each standby row's limit is about twice that corner's bound for every device of the
+line that is off with the whole supply across it and every one that is on with its gate
+tunnelling: 35.3, 3.27 and 616 nA at tt, ss_cold and ff_hot (`doc/standby_bound.md`). The
+readout waits 1920 clocks (96 us at 20 MHz) after en rises before its first global reset, a
+wait set by the timer's stage 2, which must recharge after standby before the first time-out
+runs (row first_period); the wake-up limit of 512 clocks leaves the rest of that wait as
+margin. How each row is simulated, the planted faults and the records outside CI are in
+[doc/verification.md](doc/verification.md); the datasheet gives the pins, modes, timing and
+curves, and the error budget ([doc/error_budget.md](doc/error_budget.md)) shares the linearity
+error and the rate sigma among the pixel's error terms.
 
-That run took 1502 s (25 minutes) of wall time and 155.7 CPU-minutes (the `user` figure of
-`time bash .ci/run`) on 8 cores. The longest runs were the twelve mismatch samples (49 minutes
-in all), tfns (29 minutes over three corners) and linearity (25 minutes over three corners).
-The CI run of commit 8beec63, which changed only comments in the reference's schematic, the
-context of one fault patch and documents, gave the same figures and verdicts in 1776 s (30
-minutes) and 189.3 CPU-minutes, with every bench about 20 % slower on the same netlists.
+That run took 1550 s (26 minutes) of wall time and 165.0 CPU-minutes (the `user` figure
+of `time bash .ci/run`) on 8 cores. The longest runs were the twelve mismatch samples (51.5
+minutes in all), tfns (28.2 minutes over three corners) and linearity (26.4 minutes over
+three corners).
 
 ## Set-up and use
 

@@ -72,9 +72,9 @@ the two synchronising flops, the state register and the output register. The rea
 1920 clocks (96 us at 20 MHz) with every pixel and the timer still in reset, and starts with a
 global reset. The reference settles within the first quarter of the wait (the wake-up below); the
 rest lets the timer's stage-2 mirror recharge from its standby level, so that the first time-out
-after a standby of any length stays within its limits (the first-period row below). en falling at any point of the wait or of the
-global reset returns the readout to standby at once. The shortest standby is one clock of bias_en
-low, for an en low across one rising edge of clk.
+after a standby of any length stays within its limits (the first-period row below). en falling
+at any point of the wait or of the global reset returns the readout to standby at once. The
+shortest standby is one clock of bias_en low, for an en low across one rising edge of clk.
 
 ```
 clk        _|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_
@@ -148,7 +148,7 @@ Centroid error against spot position, first-eight-spikes readout on the model li
 
 ## Layout
 
-The macro is 742.6 um by 56.6 um. The timer, a 3 um channel for the supplies and nbias, the
+The macro is 758.7 um by 62.6 um. The timer, a 3 um channel for the supplies and nbias, the
 reference and the array stand side by side with their lower edges on one line, and the reference
 abuts the array, whose vss and vdd rails and nbias and pbias tracks it meets at the same heights.
 `make layout` writes `build/layout/line.gds` and its LEF abstract `build/layout/line.lef`, in
@@ -176,7 +176,7 @@ switches sit at the right end of the NMOS and PMOS rows.
 
 ![reference](reference_layout.png)
 
-The timer (249.8 um by 56.6 um) holds C_t as one plate over its comparator and control logic, the
+The timer (265.8 um by 62.6 um) holds C_t as one plate over its comparator and control logic, the
 cascoded NMOS mirror as one row for each stack, with the output stack in the middle and a dummy stack at
 each end, R_t's strips as one block between dummy strips in an n-well on vdd, and the PMOS mirror
 along its upper edge with the output unit in the middle.

@@ -289,7 +289,7 @@ so a new pin goes into both files.
 
 ## tfns stopped at a global reset at ff_hot
 
-In the CI run of commit 95a8760, after the readout began each run with its 640-clock wait, tfns
+In the CI run of commit 95a8760, once the readout began each run with its then 640-clock wait, tfns
 at ff_hot stopped with "timestep too small" at 122.875 us, the instant at which the readout's
 bridge released all eight rst lines at the end of the second frame's global reset (node req1).
 The same deck had passed at every corner with the old timing, so this is the step-control
@@ -385,7 +385,7 @@ us step limit, and a row judges the drift from 2 ms to 4 ms.
 
 With the timer resized for matching (stage 1 at 8/8 um, M26 and M59 as four units, the
 comparator pair at 3/6 um), the first period after a standby with the timer's stage-2 nodes
-started at vss ran 3.1 % long at ss_cold on the extracted timer with the readout's 640-clock wait
+started at vss ran 3.1 % long at ss_cold on the extracted timer after the readout's then 640-clock wait
 (1.8 % on the schematic), with n2 120 mV short of its level when tstart fell: the extraction
 adds capacitance on n2, which recharges on about 8 nA. A precharge of n2 at wake would need a
 timer pin or a boost that every restart would also see, so the readout now waits 1920 clocks (96

@@ -21,11 +21,12 @@ readout's drivers and input buffers; the drawn cells' configuration extracts tho
 |---|---|---|
 | tfns | the macro with the readout in co-simulation, woken from standby after power-on, a spot in TFnS and then a dark scene | function_typ, function |
 | uniform | the macro free-running at 1 nA | pixel_sigma (12 fixed-seed mismatch samples), power |
-| leakage | the macro at 70 C, zero photocurrent, pd held at eight levels | leakage |
+| leakage | the macro at 70 C, zero photocurrent, pd at eight levels from the reset level (pixel 0, dark first) down to about 70 mV above vref | leakage |
 | settling, startup | the macro held in reset with bias_en high, supply ramps of 10 us and 1 ms, ibias metered | settling, startup |
-| standby | the macro held in reset, dark, sent to standby at 40 us, 29 us after the supply ramp ends, its supply and ibias metered over two late windows, and trip, s2 and oa read against their rails | standby_current, standby_levels |
+| standby | the macro held in reset, dark, sent to standby at 40 us, its supply and ibias metered over the last 100 us of 4 ms of standby and over 100 us at 2 ms, and trip, s2 and oa read against their rails | standby_current_tt, standby_current_ss_cold, standby_current_ff_hot, standby_drift, standby_levels |
 | wake_up | the macro held in reset, woken after 100 us of standby and after one clock (50 ns) of it, ibias metered | wake_up |
-| timeout | the timer with the reference, restarted as the readout does it | timeout |
+| timeout | the timer with the reference and the pixels' bias gates, released after the readout's wake-up wait and restarted as the readout does it | timeout |
+| first_period | the same circuit woken from standby with the timer's stage-2 nodes at vss, released after the wait, one period, 16 fixed-seed mismatch samples at ss_cold and ff_hot | first_period (mean +- 3 sigma) |
 | linearity | the unit with the reference, eight currents from 50 pA to 20 nA | linearity |
 | pixel | the unit with the reference: slope, comparator delay, one-shot, start below vref | the pixel rows of the project |
 | model, jitter, centroid | block runs on the unit, the model, `.noise` of the comparator | model, model_one_shot, jitter, centroid |
@@ -105,60 +106,74 @@ the brightest three pixels (`doc/jitter_centroid.md`).
 test in Icarus. The testbench covers the timer held high after expiry at tmo_sel 0 to 3, every
 mode pin changed in every clock of the global reset, two pixels firing in one clock at count
 2^n - 1, hold in mid-frame with the time-out on, and 200 segments of random traffic. For the
-standby mode it raises en after standby for every length from 1 to 688 clocks (past the
-640-clock wait and into the global reset), drops en for every length from 1 to 688 clocks from
-a frame, with a mode change during standby and a time-out edge within three clocks of the
-change, drops en on every clock of a global reset after a frame ended by its count and by its
-time-out, and combines hold and en in 40 trials. Requests arrive from three clocks before to three
+standby mode it raises en after standby for lengths from 1 to 1968 clocks (past the 1920-clock
+wait and into the global reset), and drops en for the same lengths from a frame, with a mode
+change during standby and a time-out edge within three clocks of the change, drops en on every
+clock of a global reset after a frame ended by its count and by its time-out, and combines hold
+and en in 40 trials. Requests arrive from three clocks before to three
 clocks after every change of en, and the random traffic carries en pulses too. Two checks on
 the RTL alone require that nothing happens while bias_en is low and that every wake-up lasts
 the whole wait and global reset. The reset test drives en unknown and random like the other
 inputs and counts bias_en among the outputs.
 
+The two en sweeps take every length in the first 96 clocks of the wait and from 96 clocks before
+its end on, and every 37th length between, where the readout only counts down. Every length
+would cost the square of the wait, about 9 million clocks, and the bench runs twice in CI (once
+for the logic fault), so the sweep of every length is a record outside CI, `make logic-full`
+(at commit 0207641 it took both sweeps through all 1968 lengths, 8,978,983 clocks in all, with
+failures = 0, in 13.5 minutes on one core).
+
 `make flow` takes the readout through the kit's stock OpenROAD flow (`flow/config.mk`) into
 `build/flow`, and `flow/flow_report.py` reads the flow's own metrics after the final route and
 the final extraction. The flow repairs and times the standard cells' slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) corners in one run, with a derate of 0.95 on early and 1.05 on late delays.
-The constraints (`flow/constraint.sdc`) cut the paths into the first flop of each synchroniser of
-req, tmo, en and the mode pins, and the paths from rst_n. Every output leaves 10 ns of the 50 ns
-period to what it drives. The readout is 479 cells (123 flops) on a core of about 138 um square,
-49 % full. The worst hold path is a synchroniser's step from its first to its second flop at the
-fast corner, which the flow repairs to 0.1 ns (`HOLD_SLACK_MARGIN`), and the worst setup path
-runs from an output register to its port.
+The constraints (`flow/constraint.sdc`) cut the paths into the first flop of each synchroniser
+of req, tmo, en and the mode pins, and the paths from rst_n. Every output leaves 10 ns of the 50
+ns period to what it drives. In the CI run of commit 0207641 the readout was 583 cells (124
+flops) after the final route, on a core of about 138 um square, 61.9 % full. The worst hold path
+is a synchroniser's step from its first to its second flop at the fast corner, which the flow
+repairs to 0.1 ns (`HOLD_SLACK_MARGIN`), and the worst setup path runs from an output register
+to its port.
 
 ## Planted faults
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| delay_cap_doubled | the one-shot's delay capacitor at twice its side in the pixel schematic, which the layout script reads | row pixel_dead_time, and row model_one_shot through the model's t_os |
+| delay_cap_doubled | the one-shot's delay capacitor at twice its side (8.6 um) in the pixel schematic, which the layout script reads | row pixel_dead_time, and row model_one_shot through the model's t_os |
 | timer_short_chain | the timer's threshold chain eight strips short in the schematic; the timer script counts the strips in the netlist, so the drawn timer is short too | row timeout at ff_hot |
 | timer_not_rearmed | the readout's timer not re-armed after a time-out edge | row logic_bench |
-| kick_switch_left_out | the switch in series with the reference's kick device left out of its schematic and layout | row standby_current |
+| kick_switch_left_out | the switch in series with the reference's kick device left out of its schematic and layout | row standby_current_tt |
+| nbias_clamp_left_out | the reference's nbias clamp left out of its schematic and layout, a slip of under 1 uA | row standby_current_ss_cold |
 | switch_gate_on_pulse | a gate on the wrong track in the pixel's layout script | LVS of `pixel`, `pixel_array` and `line` |
 
-In the CI run of commit 7c77d54, the doubled delay capacitor gave dead times of 656 to 855 ns
-and a model t_os of 590 to 738 ns over the corners, the short chain gave time-outs of 0.794,
-0.959 and 0.646 ms at tt, ss_cold and ff_hot from a timer extraction with 34 strips between its
-dummies, and without the kick switch the line drew 42.6, 27.5 and 61.9 uA in standby. The model follows the t_os that it measures, so it still agrees with the transistors
-under the pixel fault (within 0.23 % in a faults check at commit aa3a68b, outside CI), and the
-fault is caught by the rows on t_os and on the dead time.
+In the CI run of commit 0207641, the doubled delay capacitor gave dead times of 633 to 861 ns
+and a model t_os of 612 to 776 ns over the corners, the short chain gave time-outs of 0.786,
+0.949 and 0.633 ms at tt, ss_cold and ff_hot, without the kick switch the line drew 42.6 uA in
+standby at tt, without the nbias clamp it drew 7.79 nA at ss_cold against 6.3 nA, and the logic
+bench counted 1877 failures with the timer not re-armed. The faults took 352 s of the line's
+configuration, at its end. The model follows the t_os that it measures, so it still agrees with
+the transistors under the pixel fault (within 0.23 % in a faults check at commit aa3a68b,
+outside CI), and the fault is caught by the rows on t_os and on the dead time.
 
 ## Records outside CI
 
 `make crossings` ran the pixel, timeout, settling, leakage, standby and wake-up benches at the
-three crossings of the specification's ranges at commit 450419f (`doc/corners.md`), on the
-extracted unit, timer, reference and macro. Every row is met there. The req width comes nearest
-its limit at ff with 1.08 V and 70 C (171 ns, 43 % over 120 ns), the dead time at ss_cold
-(438 ns, 12 % under 500 ns), the time-out at ss_cold (1.175 ms, 9.6 % inside 1.3 ms), the
-settling at ss_cold (13.3 us), the standby current at ff_hot (244 nA against 900 nA) and the
-wake-up at ff with passives wcs (15.8 us against 25.6 us).
+three crossings of the specification's ranges at commit 44cad8e (`doc/corners.md`), on the
+extracted unit, timer, reference and macro, the cells that ship. Every row is met there. The req
+width comes nearest its limit at ff with 1.08 V and 70 C (174.8 ns, 46 % over 120 ns), the dead
+time at ss_cold (425.2 ns, 15 % under 500 ns), the time-out at ss_cold (1.163 ms, 10.6 % inside
+1.3 ms), the settling at ff with passives wcs (12.2 us), the leakage at ff with 1.08 V (4.18 pA)
+and the wake-up at ff with passives wcs (19.6 us against 25.6 us). Each standby_current row
+judges only its own corner, and the crossings' standby currents (1.73 to 246 nA) are printed
+there for reference.
 
 | Target | Run | Record |
 |---|---|---|
 | `make crossings` | pixel, timeout, settling, leakage, standby and wake-up at the three crossings of the specification's ranges | `doc/corners.md` |
 | `make schematic` | the specification's benches on the schematic netlists | `build/signoff/schematic` |
 | `make array-known` | the array bench with 0.5 % more capacitance on one pd | its last lines |
-| `make standby-bound` | every transistor of the line off with the whole supply across it, from the schematic netlists | `doc/standby_bound.md` |
+| `make standby-bound` | every element of the extracted macro in its standby state, the on devices' gate tunnelling included, at each corner | `doc/standby_bound.md` |
+| `make logic-full` | the logic bench with every en pulse length through the wake-up wait | its last lines |
 | `make linearity-array` | the whole extracted array, three periods at 50 pA, tt (hours) | `doc/linearity_array.md` |
 | `make budget` | the error budget from the last sign-off run | `doc/error_budget.md` |
 
@@ -171,31 +186,30 @@ the CI run of dad12ed (`doc/linearity_array.md`). It was not run on the macro.
 
 ## CI time
 
-The CI run of commit 7c77d54 took 1502 s of wall time and 155.7 CPU-minutes on 8 cores, with
-nothing else running, the two configurations side by side (the line's at -j 8, the drawn cells'
-at -j 3). Measured from the run folders, in minutes of each run beside the others:
+The CI run of commit 0207641 took 1550 s of wall time and 165.0 CPU-minutes (the `user` figure
+of `time bash .ci/run`) on 8 cores, with nothing else running, the two configurations side by
+side (the line's at -j 8, the drawn cells' at -j 3). Measured from the run folders, in minutes
+of each run beside the others:
 
 | Bench | Runs | Minutes in all | Longest run |
 |---|---|---|---|
-| mismatch | 12 | 48.9 | 5.8 |
-| tfns | 3 | 29.4 | 10.8 |
-| linearity | 3 | 25.2 | 8.7 |
-| array (drawn) | 3 | 14.3 | 5.0 |
-| model, jitter, centroid | 9 | 12.4 | 2.1 |
-| line_pixels (drawn) | 3 | 9.2 | 3.5 |
-| startup | 3 | 5.9 | 2.2 |
-| standby, wake_up | 6 | 4.6 | 1.5 |
-| logic | 1 | 2.5 | 2.5 |
-| every other bench | 20 | 13.2 | 2.1 |
+| mismatch | 12 | 51.5 | 5.1 |
+| tfns | 3 | 28.2 | 11.1 |
+| linearity | 3 | 26.4 | 9.1 |
+| array (drawn) | 3 | 12.9 | 4.7 |
+| model, jitter, centroid | 9 | 12.2 | 2.0 |
+| line_pixels (drawn) | 3 | 10.3 | 3.7 |
+| startup | 3 | 6.1 | 2.3 |
+| standby, wake_up | 6 | 4.7 | 1.7 |
+| pixel | 3 | 4.3 | 1.6 |
+| logic | 1 | 3.6 | 3.6 |
+| first_period | 32 | 3.4 | 0.2 |
+| every other bench | 17 | 9.7 | 2.0 |
 
-The planted faults took another 388 s of the line's configuration, at its end. The CI run of
-commit 8beec63, with only comments, a fault patch's context and documents changed, gave the same
-figures and verdicts in 1776 s and 189.3 CPU-minutes: every bench took about 20 % longer on the
-same netlists (mismatch 62.3 minutes in all, tfns 35.5, linearity 28.9), so we read the
-difference as the host's speed, not the design's. The standby mode
-added the standby and wake-up benches, the kick-switch fault and a logic bench about six times
-longer than before (the fault on the timer runs it again). Its first CI run, at commit 95a8760,
-took 1788 s and 190.9 CPU-minutes and failed at tfns at ff_hot (`doc/failures.md`). The review's
-clean run at commit bad25c2, before the reference and the timer were drawn, took 2046 s and 246
-CPU-minutes, and the run of commit 6fbab55, with the macro and before the standby mode, took
-1308 s and 147.1. Simulated time was not cut and no sample or corner was dropped.
+The planted faults took another 352 s of the line's configuration, at its end. The same design
+at commit 40e7f14, whose CI run on a clean clone gave the same figures and verdicts on the same
+day, took 2065 s and 220.6 CPU-minutes, with every bench slower in step (mismatch 70.8 minutes
+in all, tfns 35.9, linearity 30.6), so we read the difference as the host's speed, not the
+design's. The review's clean run at commit bad25c2, before the reference and the timer were
+drawn, took 2046 s and 246 CPU-minutes. Simulated time was not cut and no sample or corner was
+dropped.
