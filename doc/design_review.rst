@@ -286,8 +286,8 @@ with the standby mode.
        spikes closer than 10 us (in the CI run of 6fbab55 the closest two came 13.2 to 15.8
        us apart over the corners).
    * - E6
-     - After standby the timer's stage 2 starts at vss; after a short wait the first time-out
-       ran 3.1 % long at ss_cold.
+     - After standby the timer's stage 2 starts at vss, so the first time-out ran 3.1 % long
+       at ss_cold.
      - medium
-     - The readout waits 1920 clocks (96 us) before its first global reset.
-     - Row first_period (16 samples): 0.757 to 1.219 ms.
+     - The readout waits 1920 clocks (96 us).
+     - Row first_period, CI run of 0207641: 0.757 to 1.219 ms.

@@ -71,8 +71,9 @@ share of the limit.
 | line_spread: charge to the first spike (drawn) | 0.3 % | 0.052 | 0.051 | 0.0058 | 83 % | line |
 
 In the same run `pixel`, `pixel_array`, `reference`, `timer` and `line` had no DRC error in the
-kit's KLayout deck and matched their schematics in LVS, and the LEF of `line` was true of its
-layout. The specification judges the time-out, settling and start-up rows on the schematic;
+kit's KLayout deck (its front-end, back-end and extra rule sets; the sign-off runs neither its
+antenna rules nor its density rules, so those were not checked) and matched their schematics in
+LVS, and the LEF of `line` was true of its layout. The specification judges the time-out, settling and start-up rows on the schematic;
 here they run on extracted cells, the settling and start-up rows inside the macro. The logic and
 flow rows have no process corner, and the model rows use the parameters of the extracted unit at
 each corner. Each standby row's limit is about twice that corner's bound for every device of the

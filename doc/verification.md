@@ -46,24 +46,24 @@ pbias) as lumped loads.
 ## Node levels in standby
 
 The standby bench judges trip, s2 and oa against their rails. Outside CI, its decks from the CI
-run of commit 7c77d54 were run again at tt, ss_cold and ff_hot with every node of the extracted
-macro written at 199 to 200 us, and each of the 2,793 nodes between 10 % and 90 % of vdd was
-read. None of them is the input of a logic gate. They are:
+run of commit 0207641 were run again at tt, ss_cold and ff_hot with every node of the extracted
+macro written at the end of the 4 ms of standby (4.04 ms), and each node between 10 % and 90 %
+of vdd was read: 92, 144 and 36 of the 2,831 nodes at tt, ss_cold and ff_hot. The gates of
+transistors in the extracted netlist were searched for those nodes, and the only gates on any of
+them are each pixel's OTA load pair on its diode-connected mirror; none is the input of a logic
+gate. They are:
 
 - vref, from the bench;
-- each pixel's mirror, the diode-connected gate of the OTA's load (1.03 V at tt), whose output
-  out sits at vdd;
+- each pixel's mirror, the diode-connected gate of the OTA's load (1.08 V at tt, 0.94 V at
+  ss_cold), whose output out sits at vdd;
 - nodes inside series stacks with no gate on them: the OTA's tail, the one-shot's sense,
-  charge_gated, clear_stack and pulse_stack2, and kick_source between the reference's kick
-  device and its switch;
-- at ss_cold, the timer's diode-connected mirror gates (p1, ncas, ncas2, ld), held by their own
-  diodes while oa and s2 are held, and its stack nodes tail, nb and q_s;
+  charge_gated, charge, clear_stack and pulse_stack2, the timer's q_s at ss_cold, and
+  kick_source between the reference's kick device and its switch;
 - the inner gate nodes of the kit's PSP model;
-- two of the 66 nets that the C-only extraction gives the rppd strips, one for each strip with
-  its dummies (44 in the timer, 22 in the reference). They carry wiring capacitance only, and
-  signoff ties each to ground through 1e15 ohm, so they take any level. The strips themselves
-  are resistors between their ends, and the capacitance of their bodies is not on the
-  resistors' nodes in these extractions.
+- nets that the C-only extraction gives the timer's rppd strips (one at tt and ff_hot, 44 at
+  ss_cold). They carry wiring capacitance only, and signoff ties each to ground through 1e15
+  ohm, so they take any level. The strips themselves are resistors between their ends, and the
+  capacitance of their bodies is not on the resistors' nodes in these extractions.
 
 ## The drawn cells' configuration
 
